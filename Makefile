@@ -1,0 +1,38 @@
+CONFIG := signoff/skolatchsar.toml
+CORNER ?= tt
+FAST ?= 1
+PYTHON ?= python3
+BENCHES := conversion dc_codes comparator_speed comparator_offset set_window bias_startup wakeup supply powerdown sampling
+
+.PHONY: all rtl netlist unit signoff test $(BENCHES) clean
+
+all: rtl netlist
+
+rtl: build/rtl/sar_logic.vvp
+
+build/rtl/sar_logic.vvp: rtl/sar_logic.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+netlist: ip/sar_adc.spice
+
+ip/sar_adc.spice: ip/sar_adc_netlist.py
+	$(PYTHON) ip/sar_adc_netlist.py $@
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner, for example: make comparator_speed CORNER=ss_cold FAST=0
+$(BENCHES): all
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --at fast=$(FAST)
+
+signoff: all
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+test: all unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,149 @@
+comparator speed: 0.9 mV decisions after full-scale opposite decisions
+
+.param period=62.5n half=31.25n
+.param t0=343.75n
+.param fastmode={fast}
+.param ton='fastmode > 0.5 ? 1n : t0 - 312.5n'
+.param vcm=0.75 vbig=0.45 vsmall=0.45m
+
+* supplies, split to measure the core alone
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+vddp vddp 0 {vdd}
+
+* comparator current as cmp_en would gate it: on 312 ns before the first strobe in slow mode
+ibias vddc icmp pwl(0 {20u * fastmode} {ton} {20u * fastmode} {ton + 1n} 20u)
+ismall vddc icmp dc 0
+.param iextra='20u * (1 - fastmode)'
+.csparam iextra={iextra}
+.csparam vdd_v={vdd}
+
+* strobe: rises at the falling clock edge, falls at the next rising edge
+vstb stb_src 0 pwl(0 0
++ {t0} 0 {t0 + 0.1n} {vdd} {t0 + half} {vdd} {t0 + half + 0.1n} 0
++ {t0 + period} 0 {t0 + period + 0.1n} {vdd} {t0 + period + half} {vdd} {t0 + period + half + 0.1n} 0
++ {t0 + 2*period} 0 {t0 + 2*period + 0.1n} {vdd} {t0 + 2*period + half} {vdd} {t0 + 2*period + half + 0.1n} 0
++ {t0 + 3*period} 0 {t0 + 3*period + 0.1n} {vdd} {t0 + 3*period + half} {vdd} {t0 + 3*period + half + 0.1n} 0)
+rstb stb_src strobe 50
+
+* sample falls at the rising edge before the first strobe
+vsmp smp_src 0 pwl(0 {vdd} {t0 - half} {vdd} {t0 - half + 0.1n} 0)
+rsmp smp_src sample 50
+
+* inputs: -full scale, +0.9 mV, +full scale, -0.9 mV, each set at the rising clock edge
+vinp inp_src 0 pwl(0 {vcm}
++ {t0 - half} {vcm} {t0 - half + 1n} {vcm - vbig}
++ {t0 + half} {vcm - vbig} {t0 + half + 1n} {vcm + vsmall}
++ {t0 + period + half} {vcm + vsmall} {t0 + period + half + 1n} {vcm + vbig}
++ {t0 + 2*period + half} {vcm + vbig} {t0 + 2*period + half + 1n} {vcm - vsmall})
+vinn inn_src 0 pwl(0 {vcm}
++ {t0 - half} {vcm} {t0 - half + 1n} {vcm + vbig}
++ {t0 + half} {vcm + vbig} {t0 + half + 1n} {vcm - vsmall}
++ {t0 + period + half} {vcm - vsmall} {t0 + period + half + 1n} {vcm - vbig}
++ {t0 + 2*period + half} {vcm - vbig} {t0 + 2*period + half + 1n} {vcm + vsmall})
+rinp inp_src inp 200
+rinn inn_src inn 200
+XCtp inp 0 cap_cmim w=38u l=38u
+XCtn inn 0 cap_cmim w=38u l=38u
+
+* device under test
+xphase vddp 0 strobe sample phi1 phi1b phi2 phi2b samp_top samp_topb samp_bot samp_botb phase_gen
+x1 vddc 0 inp inn icmp phi1 phi1b phi2 phi2b outp outn comparator_core
+
+* sampling loads
+ctop1 samp_top 0 200f
+ctop2 samp_topb 0 200f
+cbot1 samp_bot 0 1p
+cbot2 samp_botb 0 1p
+
+* each output drives one inverter and about 10 fF
+XMlp1 lop outp vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMln1 lop outp 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XMlp2 lon outn vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMln2 lon outn 0 0 sg13_lv_nmos w=0.5u l=0.13u
+cop outp 0 10f
+con outn 0 10f
+
+* differential probe current into the storage nodes, for the track conductance
+iprobe x1.sn x1.sp dc 0 ac 1
+
+.ic v(x1.qp)=0 v(x1.qn)={vdd}
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save strobe outp outn phi1 phi2 phi1b x1.sp x1.sn x1.lp x1.ln x1.qp x1.qn i(vddc) i(vddp)
+
+* track conductance and tau+ from the small-signal impedance in the track state;
+* slow mode starts with the current off, so the small-signal run adds it here
+alter ismall dc = $&iextra
+ac dec 1 1meg 1g
+let zd = v(x1.sp) - v(x1.sn)
+let gdiff = 2 * real(1 / zd[0])
+let cnode = 2 * imag(1 / zd[3]) / (2 * pi * 1e9)
+let tauplus = cnode / gdiff
+set track_g = $&gdiff
+set tau_plus = $&tauplus
+
+alter ismall dc = 0
+tran 10p 570n
+
+* decisions, each read just before the strobe falls
+let hv = vdd_v / 2
+meas tran d0 find v(outp) at=374.75n
+meas tran d1 find v(outp) at=437.25n
+meas tran d2 find v(outp) at=499.75n
+meas tran d3 find v(outp) at=562.25n
+let ok = (d0 lt 0.2 * vdd_v) and (d1 gt 0.8 * vdd_v) and (d2 gt 0.8 * vdd_v) and (d3 lt 0.2 * vdd_v)
+
+* strobe 50% to output 50% on the small decisions
+meas tran tr1 when v(strobe)=$&hv rise=2
+meas tran to1 when v(outp)=$&hv rise=1
+meas tran tr3 when v(strobe)=$&hv rise=4
+meas tran to3 when v(outn)=$&hv rise=1
+
+* tau- from the growth of the storage-node difference on the +0.9 mV decision
+let vds = v(x1.sn) - v(x1.sp)
+meas tran tg1 when vds=5m rise=1 from=$&tr1
+meas tran tg2 when vds=50m rise=1 from=$&tr1
+
+* storage-node common mode and phases
+meas tran vcmnode find v(x1.sp) at=405n
+meas tran vcmnode2 find v(x1.sn) at=405n
+meas tran tp1 when v(phi1b)=$&hv rise=2
+meas tran tp2 when v(phi2)=$&hv rise=2
+meas tran tp2f when v(phi2)=$&hv fall=2
+meas tran icore avg i(vddc) from=406.25n to=468.75n
+meas tran iphase avg i(vddp) from=406.25n to=468.75n
+
+let dec1 = (to1 - tr1) * 1e9
+let dec3 = (to3 - tr3) * 1e9
+let worst = dec1
+if dec3 gt worst
+  let worst = dec3
+end
+if ok
+  echo "decision_ns = $&worst"
+else
+  echo "wrong decision: $&d0 $&d1 $&d2 $&d3"
+end
+let node_cm = (vcmnode + vcmnode2) / 2
+let tau_minus = (tg2 - tg1) / ln(10) * 1e12
+let gap = (tp2 - tp1) * 1e12
+let width = (tp2f - tp2) * 1e9
+let core = -icore * 1e6
+let phase = -iphase * 1e6
+echo "node_cm_v = $&node_cm"
+let track_g = $track_g * 1e6
+echo "track_g_us = $&track_g"
+let tau_plus = $tau_plus * 1e12
+echo "tau_plus_ps = $&tau_plus"
+echo "tau_minus_ps = $&tau_minus"
+echo "gap_ps = $&gap"
+echo "phi2_ns = $&width"
+echo "core_ua = $&core"
+echo "phase_ua = $&phase"
+write speed.raw v(strobe) v(outp) v(outn) v(phi1b) v(phi2) v(x1.sp) v(x1.sn) v(x1.lp) v(x1.ln) v(x1.qp) v(x1.qn)
+.endc
+.end

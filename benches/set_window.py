@@ -1,0 +1,148 @@
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from search import SearchError, find_window, hit_pwl, read_figures, widest
+
+CHARGE = 0.1e-12
+INPUT = 17.6e-3
+VCM = 0.75
+LEAD = 3.5e-9
+NODES = ("sp", "sn", "lp", "ln")
+
+root = os.getcwd()
+header = os.environ["SIGNOFF_HEADER"]
+netlist = os.environ["SIGNOFF_NETLIST"]
+workdir = os.environ["SIGNOFF_DIR"]
+vdd = float(os.environ["SIGNOFF_VDD"])
+fast = float(os.environ.get("SIGNOFF_FAST", "1")) > 0.5
+phase_gen = os.path.join(root, "ip", "phase_gen.spice")
+
+# slow mode starts the comparator current 312.5 ns before the strobe, as cmp_en does
+t_strobe = LEAD if fast else 312.5e-9 + LEAD
+t_current = 0.0 if fast else LEAD
+runs = 0
+
+
+def deck(sign, hit, t_stop):
+    lines = [
+        "set window hit run",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {phase_gen}",
+        f"vdd vdd 0 {vdd}",
+        f"ibias vdd icmp pwl(0 {20e-6 if fast else 0} {t_current + 1e-12} {20e-6 if fast else 0}"
+        f" {t_current + 1e-9} 20u)",
+        f"vstb stb_src 0 pwl(0 0 {t_strobe} 0 {t_strobe + 100e-12} {vdd})",
+        "rstb stb_src strobe 50",
+        "vsmp sample 0 0",
+        f"vinp inp_src 0 {VCM + sign * INPUT / 2}",
+        f"vinn inn_src 0 {VCM - sign * INPUT / 2}",
+        "rinp inp_src inp 200",
+        "rinn inn_src inn 200",
+        "XCtp inp 0 cap_cmim w=38u l=38u",
+        "XCtn inn 0 cap_cmim w=38u l=38u",
+        "xphase vdd 0 strobe sample phi1 phi1b phi2 phi2b samp_top samp_topb samp_bot samp_botb phase_gen",
+        "x1 vdd 0 inp inn icmp phi1 phi1b phi2 phi2b outp outn comparator_core",
+        "XMlp1 lop outp vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "XMln1 lop outp 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "XMlp2 lon outn vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "XMln2 lon outn 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "cop outp 0 10f",
+        "con outn 0 10f",
+    ]
+    if hit is not None:
+        node, polarity, t_hit = hit
+        points = " ".join(f"{t:.6e} {i:.6e}" for t, i in hit_pwl(t_hit, CHARGE))
+        # nmos drains pull the node down, pmos drains pull it up
+        ends = f"x1.{node} 0" if polarity == "down" else f"vdd x1.{node}"
+        lines.append(f"ihit {ends} pwl({points})")
+
+    # the sr latch starts on the opposite decision, so a hit that stops the write counts
+    high, low = ("qn", "qp") if sign > 0 else ("qp", "qn")
+    lines += [
+        f".ic v(x1.{high})={vdd} v(x1.{low})=0",
+        ".options method=gear reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        "save phi1b phi2 x1.qp x1.qn",
+        f"tran 2p {t_stop}",
+        f"meas tran t_edge when v(phi1b)={vdd / 2} rise=1",
+        f"meas tran t_phi2 when v(phi2)={vdd / 2} rise=1",
+        f"meas tran t_end when v(phi2)={vdd / 2} fall=1",
+        f"meas tran q_p find v(x1.qp) at={t_stop}",
+        f"meas tran q_n find v(x1.qn) at={t_stop}",
+        'echo "done = 1"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(sign, hit, t_stop):
+    global runs
+    runs += 1
+    path = os.path.join(workdir, "hit.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(sign, hit, t_stop))
+    result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SearchError(f"ngspice failed on {hit}: {result.stderr[-500:]}")
+    return read_figures(result.stdout, ["t_edge", "t_phi2", "t_end", "q_p", "q_n", "done"])
+
+
+def decision(values):
+    difference = values["q_p"] - values["q_n"]
+    if abs(difference) < 0.5 * vdd:
+        raise SearchError(f"sr latch not resolved: qp {values['q_p']:.3f} qn {values['q_n']:.3f}")
+    return 1 if difference > 0 else -1
+
+
+def main():
+    windows = []
+    for sign in (1, -1):
+        reference = simulate(sign, None, t_strobe + 12e-9)
+        if decision(reference) != sign:
+            raise SearchError(f"wrong decision without a hit at {sign * INPUT * 1e3:+.1f} mV")
+        edge = reference["t_edge"]
+        phi2_rise = reference["t_phi2"]
+        phi2_fall = reference["t_end"]
+        low = edge - 3e-9
+        high = phi2_fall + 1e-9
+        t_stop = high + 1.5e-9
+
+        for node in NODES:
+            if node in ("sp", "sn"):
+                candidates = [edge - 0.2e-9, edge, edge - 0.5e-9, phi2_rise]
+            else:
+                candidates = [phi2_rise, phi2_rise - 0.1e-9, phi2_rise + 0.15e-9, phi2_rise - 0.3e-9]
+            found = False
+            for polarity in ("down", "up"):
+                def flips(t_hit):
+                    return decision(simulate(sign, (node, polarity, t_hit), t_stop)) != sign
+                window = find_window(flips, candidates, low, high)
+                name = f"{node} {polarity} {sign * INPUT * 1e3:+.1f} mV"
+                windows.append((name, window))
+                if window is None:
+                    print(f"{name}: no upset")
+                else:
+                    found = True
+                    print(f"{name}: {(window[0] - edge) * 1e9:+.3f} to {(window[1] - edge) * 1e9:+.3f} ns"
+                          f" from the phi1 edge ({runs} runs)")
+                sys.stdout.flush()
+            if not found:
+                raise SearchError(f"no hit on {node} at {sign * INPUT * 1e3:+.1f} mV formed a bracket")
+
+    name, width = widest(windows)
+    print(f"widest: {name}")
+    print(f"runs = {runs}")
+    print(f"tcrit_ns = {width * 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SearchError as error:
+        print(f"set_window failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the requirements and the plan. Each row gives the failing case that a reviewer worked through, its severity, the fix taken into the plan, and the test or run that covers it now. A run named as pending has not been made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Slow mode with the tail current divided by 8 cuts the gain ahead of the second latch 15 to 70 times, so offset sigma reaches 16 to 80 mV, the critical time 4.5 to 6 ns at ss_cold, and the first code 8.25 us.
+     - serious
+     - Slow mode runs the fast conversion once every 128 clocks and gates the comparator current off with cmp_en in between.
+     - Rows conversion_typical, offset_sigma, critical_time, bias_startup and wakeup run at fast = 0 and fast = 1 in the sign-off run.
+   * - R2
+     - An equalizing switch at the preamp storage-node common mode (0.43 to 0.53 V at ss_cold) is off, or loads the node enough to push the critical time to 1.9 to 2.7 ns.
+     - serious
+     - R+ comes from the diode-to-cross-coupled ratio, and the latch edge removes diode load through a PMOS switch at the supply side. No switch sits at the storage-node common mode.
+     - comparator_speed prints the storage-node common mode and the track conductance at every corner. decision_time and critical_time at every corner.
+   * - R3
+     - A 0.04 to 0.1 pC hit on the second latch or the SR latch between resolution and the logic's edge flips the result, so the real window is about 31 ns.
+     - serious
+     - The second latch ignores its inputs once decided, the SR latch is written only during the phi2 pulse, and its hold nodes are sized above 0.1 pC.
+     - set_window on the storage nodes of both latches. The full upset-window sweep is pending.
+   * - R4
+     - The impulse form of the critical-time equation gives 1.24 ns where the 10/200 ps hit gives 1.35 to 1.9 ns.
+     - serious
+     - The budget uses the double-exponential hit. The model integrates it and ends the latch phase at the hand-off time measured per corner.
+     - critical_time. model_agreement and the extractor's tests are pending with the model.
+   * - R5
+     - A cross-coupled pair sized for 1.3 mV of offset gives 65 to 75 fF on the storage node, so tau- is 180 to 210 ps at ss_hot.
+     - moderate
+     - tau- budget 200 ps, the cross-coupled pair's offset share 2.0 mV, total target 3 mV.
+     - comparator_speed and offset_sigma.
+   * - R6
+     - The noise estimate decides both SNDR rows. Integrating .noise to 10 GHz gives 1.2 mV (53 dB).
+     - serious
+     - The estimate integrates the .noise densities over the comparator's own track and regeneration windows.
+     - Pending with the model bench.
+   * - R7
+     - The sampling gate's largest Ron lies near 0.55 to 0.6 V at ss_cold, and no locked row sees tracking distortion.
+     - serious
+     - The Ron spread over 0 to 0.9 V on the MSB path is held under 70 ohm, and the tracking delay against input voltage goes into the model's sampler.
+     - The project's sampling bench. The model's use of it is pending.
+   * - R8
+     - A 4-clock wake-up wait leaves a bias that settles at 0.6 us spoiling the first conversion at ss_cold.
+     - serious
+     - 8-clock wait after pd or reset, bias and vcm settled by 0.6 us, vcm decoupling at most 5 pF.
+     - wakeup in both modes at ss_cold, bias_startup at every corner.
+   * - R9
+     - The current benches simulate the logic as RTL drawing nothing.
+     - moderate
+     - The transistor figure is labelled as the analog part, and the flow's power report gives the logic's share.
+     - supply and powerdown. The flow's power figure is pending.
+   * - R10
+     - A full scan of four nodes and two input signs takes about 240 transients a corner and pushes CI past 30 minutes.
+     - moderate
+     - CI brackets each window edge and bisects it. The full scan is a make target.
+     - Run time of set_window in CI's log.
+   * - R11
+     - No configuration checks DRC and LVS of the drawn core.
+     - serious
+     - The core gets its own configuration of kind analog.
+     - Pending until the core is drawn.
+   * - S1
+     - The model has no sampling network, so a Ron that varies by 4.6 kohm over the input range on the MSB path would give about -48 dB of third harmonic near Nyquist while the model still reports about 60 dB.
+     - serious
+     - The sampling bench measures the tracking delay against input voltage at each corner, and the model's sampler is to apply it.
+     - The sampling bench. The model is pending.
+   * - S2
+     - A phi2 pulse long enough to write a 0.9 mV decision keeps a second latch that decided early exposed for more than 2 ns, and the open SR latch follows a hit on it.
+     - serious
+     - See the comparator_core description.
+     - set_window on the second latch's storage nodes at every corner.

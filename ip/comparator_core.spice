@@ -1,0 +1,75 @@
+.subckt comparator_core vdd vss inp inn icmp phi1 phi1b phi2 phi2b outp outn
+
+* tail mirror, 1:5 from the 20 uA bias
+XMb icmp icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMt1 tail icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMt2 tail icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMt3 tail icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMt4 tail icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMt5 tail icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
+
+* input pair, 9 um2 each; longer would load the storage nodes past the tau+ budget
+XM1 sp inp tail vss sg13_lv_nmos w=12u l=0.75u ng=3
+XM2 sn inn tail vss sg13_lv_nmos w=12u l=0.75u ng=3
+
+* switched diode load, three times the cross pair for a track conductance near 0.4 mS.
+* the switch is wide because any drop across it hands the track current to the cross pair
+XMs vsw phi1b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
+XMd1 sp sp vsw vdd sg13_lv_pmos w=13u l=0.13u ng=2
+XMd2 sn sn vsw vdd sg13_lv_pmos w=13u l=0.13u ng=2
+
+* cross-coupled load, wide enough to carry the whole tail with the input pair saturated
+XMx1 sp sn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMx2 sn sp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+
+* second latch: pmos inputs suit the preamp's low common mode, and the series
+* inputs leave a decided latch alone whatever the preamp does afterwards
+XMt2a t2 phi2b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMip ap sp t2 vdd sg13_lv_pmos w=2u l=0.2u ng=1
+XMin an sn t2 vdd sg13_lv_pmos w=2u l=0.2u ng=1
+XMcp lp ln ap vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMcn ln lp an vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMnp lp ln vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMnn ln lp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* second latch reset while phi2 is low
+XMrp lp phi2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMrn ln phi2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMrap ap phi2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMran an phi2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* sr latch, written only while phi2 is high
+XMwp qn lp wp vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMwpe wp phi2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMwn qp ln wn vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMwne wn phi2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMhp1 qp qn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMhn1 qp qn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMhp2 qn qp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMhn2 qn qp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* hold capacitance for a critical charge above 0.1 pC
+XCqp qp vss cap_cmim w=6u l=6u
+XCqn qn vss cap_cmim w=6u l=6u
+
+* output buffers
+XMop outp qn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMon outp qn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMnp2 outn qp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMnn2 outn qp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* estimated wire loads
+XCwsp sp vss cparasitic c=3f
+XCwsn sn vss cparasitic c=3f
+XCwt tail vss cparasitic c=3f
+XCwv vsw vss cparasitic c=2f
+XCwt2 t2 vss cparasitic c=2f
+XCwap ap vss cparasitic c=1f
+XCwan an vss cparasitic c=1f
+XCwlp lp vss cparasitic c=3f
+XCwln ln vss cparasitic c=3f
+XCwqp qp vss cparasitic c=3f
+XCwqn qn vss cparasitic c=3f
+XCwop outp vss cparasitic c=2f
+XCwon outn vss cparasitic c=2f
+.ends comparator_core

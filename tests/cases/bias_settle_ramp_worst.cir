@@ -1,0 +1,11 @@
+* slowest signal is icmp after the slow ramp, icmp overshoots after the fast ramp
+.func settle(te, tau) {(1-exp(-max(time-te,0)/tau))*u(time-te)}
+.func span(ta, tb) {u(time-ta)*u(tb-time)}
+vdd vdd 0 1.2
+vref vref 0 0.9
+bbias vdd 0 i = 8u*(settle(1u,30n)*span(0,2.5u) + settle(4u,20n)*span(4u,5.5u) + settle(6.6u,20n)*span(6.6u,8.2u))
+bcomparator vdd icmp i = 12u*(settle(1u,80n)*span(0,2.5u) + settle(4u,30n)*span(4u,5.5u) + settle(6.6u,1n)*(1+0.1*span(6.6u,6.85u))*span(6.6u,8.2u))
+vicmp icmp 0 0
+bcommon vcm 0 v = 0.7*(settle(1u,40n)*span(0,2.5u) + settle(4u,50n)*span(4u,5.5u) + settle(6.6u,50n)*span(6.6u,8.2u))
+rcommon vcm 0 1k
+breference vref 0 i = 0.6u*span(2.5u,4u)
