@@ -2,9 +2,10 @@ CONFIG := signoff/skolatchsar.toml
 CORNER ?= tt
 FAST ?= 1
 PYTHON ?= python3
-BENCHES := conversion dc_codes comparator_speed comparator_offset set_window bias_startup wakeup supply powerdown sampling
+BENCHES := dc_codes comparator_speed comparator_offset set_window bias_startup wakeup supply
+SINGLE_MODE := powerdown sampling
 
-.PHONY: all rtl netlist unit signoff test $(BENCHES) clean
+.PHONY: all rtl netlist unit signoff test conversion $(BENCHES) $(SINGLE_MODE) clean
 
 all: rtl netlist
 
@@ -25,6 +26,14 @@ unit:
 # one bench at one corner, for example: make comparator_speed CORNER=ss_cold FAST=0
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at fast=$(FAST)
+
+# a whole conversion, printing the codes
+conversion: all
+	signoff sim $(CONFIG) conversion --corner $(CORNER) --at fast=$(FAST)
+	@cat build/signoff/skolatchsar.sim.conversion/spec/conversion/$(CORNER)_fast_$(FAST)*/post.log
+
+$(SINGLE_MODE): all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: all
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

@@ -73,7 +73,7 @@ iprobe x1.sn x1.sp dc 0 ac 1
 
 .control
 set num_threads=1
-save strobe outp outn phi1 phi2 phi1b x1.sp x1.sn x1.lp x1.ln x1.qp x1.qn i(vddc) i(vddp)
+save strobe outp outn phi1 phi2 phi1b samp_top samp_bot x1.sp x1.sn x1.lp x1.ln x1.qp x1.qn i(vddc) i(vddp)
 
 * track conductance and tau+ from the small-signal impedance in the track state;
 * slow mode starts with the current off, so the small-signal run adds it here
@@ -91,6 +91,8 @@ tran 10p 570n
 
 * decisions, each read just before the strobe falls
 let hv = vdd_v / 2
+let h10 = vdd_v * 0.1
+let h90 = vdd_v * 0.9
 meas tran d0 find v(outp) at=374.75n
 meas tran d1 find v(outp) at=437.25n
 meas tran d2 find v(outp) at=499.75n
@@ -114,6 +116,10 @@ meas tran vcmnode2 find v(x1.sn) at=405n
 meas tran tp1 when v(phi1b)=$&hv rise=2
 meas tran tp2 when v(phi2)=$&hv rise=2
 meas tran tp2f when v(phi2)=$&hv fall=2
+meas tran tb90 when v(phi1b)=$&h90 rise=2
+meas tran tp10 when v(phi2)=$&h10 rise=2
+meas tran tst when v(samp_top)=$&hv fall=1
+meas tran tsb when v(samp_bot)=$&hv fall=1
 meas tran icore avg i(vddc) from=406.25n to=468.75n
 meas tran iphase avg i(vddp) from=406.25n to=468.75n
 
@@ -132,6 +138,8 @@ let node_cm = (vcmnode + vcmnode2) / 2
 let tau_minus = (tg2 - tg1) / ln(10) * 1e12
 let gap = (tp2 - tp1) * 1e12
 let width = (tp2f - tp2) * 1e9
+let nonoverlap = (tp10 - tb90) * 1e12
+let bottom = (tsb - tst) * 1e9
 let core = -icore * 1e6
 let phase = -iphase * 1e6
 echo "node_cm_v = $&node_cm"
@@ -142,8 +150,9 @@ echo "tau_plus_ps = $&tau_plus"
 echo "tau_minus_ps = $&tau_minus"
 echo "gap_ps = $&gap"
 echo "phi2_ns = $&width"
+echo "nonoverlap_ps = $&nonoverlap"
+echo "bottom_delay_ns = $&bottom"
 echo "core_ua = $&core"
 echo "phase_ua = $&phase"
-write speed.raw v(strobe) v(outp) v(outn) v(phi1b) v(phi2) v(x1.sp) v(x1.sn) v(x1.lp) v(x1.ln) v(x1.qp) v(x1.qn)
 .endc
 .end

@@ -2,7 +2,8 @@ SkoLatchSAR DC codes across the input range
 
 .include ip/sar_adc.spice
 .include benches/converter_fixture.spice
-.options method=gear reltol=1e-4
+* whole-converter runs take reltol 1e-3: at tt the nine dc_codes matched the 1e-4 run and took 40% less time
+.options method=gear reltol=1e-3
 
 * code centres, so a correct converter never sits on a transition
 .param lsb = {1.8 / 1024}
@@ -41,7 +42,7 @@ binn inn 0 v = 0.45 - v(diff) / 2
 
 xfix vdd 0 vref_source inp inn clock reset_n powerdown fast_mode d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid converter_fixture
 
-.tran 1n {stop}
+.tran 10n {stop}
 
 .control
 set num_threads=1

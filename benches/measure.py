@@ -69,7 +69,7 @@ def ideal_code(differential):
     return min(CODES - 1, max(0, round(differential / LSB) + CODES // 2 - 1))
 
 
-def read_codes(table, vdd, settle=5e-9):
+def read_codes(table, vdd, settle=30e-9):
     """(time, code) at each rising edge of valid, reading data a little after the edge."""
     times = table["time"]
     edges = crossings(times, table["valid"], vdd / 2, rising=True)

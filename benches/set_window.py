@@ -67,7 +67,7 @@ def deck(sign, hit, t_stop):
         ".control",
         "set num_threads=1",
         "save phi1b phi2 x1.qp x1.qn",
-        f"tran 2p {t_stop}",
+        f"tran 20p {t_stop} 0 1n",
         f"meas tran t_edge when v(phi1b)={vdd / 2} rise=1",
         f"meas tran t_phi2 when v(phi2)={vdd / 2} rise=1",
         f"meas tran t_end when v(phi2)={vdd / 2} fall=1",
@@ -92,10 +92,14 @@ def simulate(sign, hit, t_stop):
     return read_figures(result.stdout, ["t_edge", "t_phi2", "t_end", "q_p", "q_n", "done"])
 
 
-def decision(values):
+def decision(values, strict=True):
     difference = values["q_p"] - values["q_n"]
     if abs(difference) < 0.5 * vdd:
-        raise SearchError(f"sr latch not resolved: qp {values['q_p']:.3f} qn {values['q_n']:.3f}")
+        # a hit right at a window edge can leave the sr latch undecided; that is not
+        # the right decision, so it counts as an upset
+        if strict:
+            raise SearchError(f"sr latch not resolved: qp {values['q_p']:.3f} qn {values['q_n']:.3f}")
+        return 0
     return 1 if difference > 0 else -1
 
 
@@ -112,15 +116,20 @@ def main():
         high = phi2_fall + 1e-9
         t_stop = high + 1.5e-9
 
+        # a node whose hits never flip the decision over the scan has no window,
+        # but some node must, or the scan is not reaching the circuit
+        formed = False
         for node in NODES:
             if node in ("sp", "sn"):
                 candidates = [edge - 0.2e-9, edge, edge - 0.5e-9, phi2_rise]
             else:
-                candidates = [phi2_rise, phi2_rise - 0.1e-9, phi2_rise + 0.15e-9, phi2_rise - 0.3e-9]
+                # the second latch is exposed for the whole phi2 pulse, so look across all of it
+                candidates = [phi2_rise + x * (phi2_fall - phi2_rise) for x in (0.05, 0.2, 0.4, 0.6, 0.8, 0.95)]
+                candidates += [phi2_rise - 0.15e-9]
             found = False
             for polarity in ("down", "up"):
                 def flips(t_hit):
-                    return decision(simulate(sign, (node, polarity, t_hit), t_stop)) != sign
+                    return decision(simulate(sign, (node, polarity, t_hit), t_stop), strict=False) != sign
                 window = find_window(flips, candidates, low, high)
                 name = f"{node} {polarity} {sign * INPUT * 1e3:+.1f} mV"
                 windows.append((name, window))
@@ -131,8 +140,10 @@ def main():
                     print(f"{name}: {(window[0] - edge) * 1e9:+.3f} to {(window[1] - edge) * 1e9:+.3f} ns"
                           f" from the phi1 edge ({runs} runs)")
                 sys.stdout.flush()
-            if not found:
-                raise SearchError(f"no hit on {node} at {sign * INPUT * 1e3:+.1f} mV formed a bracket")
+            if found:
+                formed = True
+        if not formed:
+            raise SearchError(f"no hit at {sign * INPUT * 1e3:+.1f} mV formed a bracket")
 
     name, width = widest(windows)
     print(f"widest: {name}")

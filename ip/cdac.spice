@@ -1,4 +1,3 @@
-* one side of the charge-redistribution dac, 1024 cap_cmim units of 1.14 um
 * plus is the top plate (toward the comparator), minus the driven bottom plate
 
 * unit with its plate loads

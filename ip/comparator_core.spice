@@ -1,6 +1,6 @@
 .subckt comparator_core vdd vss inp inn icmp phi1 phi1b phi2 phi2b outp outn
 
-* tail mirror, 1:5 from the 20 uA bias
+* tail mirror, 1:5 from the 20 uA bias; l=1u for output resistance at 0.25 V of headroom
 XMb icmp icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
 XMt1 tail icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
 XMt2 tail icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
@@ -23,36 +23,37 @@ XMx1 sp sn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMx2 sn sp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * second latch: pmos inputs suit the preamp's low common mode, and the series
-* inputs leave a decided latch alone whatever the preamp does afterwards
+* inputs leave a decided latch alone whatever the preamp does afterwards.
+* inputs at l=0.2u keep their offset under 1 mV after the preamp gain
 XMt2a t2 phi2b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMip ap sp t2 vdd sg13_lv_pmos w=2u l=0.2u ng=1
-XMin an sn t2 vdd sg13_lv_pmos w=2u l=0.2u ng=1
+XMip ap sp t2 vdd sg13_lv_pmos w=3u l=0.2u ng=1
+XMin an sn t2 vdd sg13_lv_pmos w=3u l=0.2u ng=1
 XMcp lp ln ap vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMcn ln lp an vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMnp lp ln vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMnn ln lp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* second latch reset while phi2 is low
+* second latch reset while phi2 is low, wide enough to clear a hit before phi2 rises
 XMrp lp phi2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMrn ln phi2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMrap ap phi2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMran an phi2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* sr latch, written only while phi2 is high
-XMwp qn lp wp vss sg13_lv_nmos w=6u l=0.13u ng=2
+* sr latch, written only while phi2 is high; the write stack outruns the 1u hold pmos
+XMwp qn lp wp vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMwpe wp phi2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMwn qp ln wn vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMwn qp ln wn vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMwne wn phi2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMhp1 qp qn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMhp1 qp qn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMhn1 qp qn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMhp2 qn qp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMhp2 qn qp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMhn2 qn qp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * hold capacitance for a critical charge above 0.1 pC
 XCqp qp vss cap_cmim w=6u l=6u
 XCqn qn vss cap_cmim w=6u l=6u
 
-* output buffers
+* output buffers for one inverter and 10 fF
 XMop outp qn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMon outp qn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMnp2 outn qp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1

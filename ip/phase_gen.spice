@@ -6,7 +6,8 @@ XMs1n s1 strobe vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMs2p s2 s1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMs2n s2 s1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* phi1 = nor(strobe, phi2), so phi1 rises only after phi2 has fallen
+* phi1 = nor(strobe, phi2), so phi1 rises only after phi2 has fallen.
+* phi1b drives the 32 um load switch, hence the wider gate and inverter
 XMa1p na s2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMa2p phi1 phi2 na vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMa1n phi1 s2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -14,13 +15,13 @@ XMa2n phi1 phi2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMb1p phi1b phi1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XMb1n phi1b phi1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
-* gap delay after phi1 falls, about two latch time constants
+* gap delay after phi1 falls, about two latch time constants at ss
 XMg1p g1 phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMg1n g1 phi1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMg2p g2 g1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMg2n g2 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* pulse length, a long-channel chain from the strobe
+* pulse length, a long-channel chain from the strobe: 2.2 ns at tt, 1.5 ns at ff_cold
 XMd1p d1 s2 vdd vdd sg13_lv_pmos w=0.3u l=1.2u ng=1
 XMd1n d1 s2 vss vss sg13_lv_nmos w=0.15u l=1.2u ng=1
 XMd2p d2 d1 vdd vdd sg13_lv_pmos w=0.3u l=1.2u ng=1
@@ -52,17 +53,17 @@ XMt1n samp_top x1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMt2p samp_topb x2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMt2n samp_topb x2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* bottom-plate edge, held on after sample falls by a long-channel delay
-XMy1p y1 x2 vdd vdd sg13_lv_pmos w=0.3u l=1.2u ng=1
-XMy1n y1 x2 vss vss sg13_lv_nmos w=0.15u l=1.2u ng=1
-XMy2p y2 y1 vdd vdd sg13_lv_pmos w=0.3u l=1.2u ng=1
-XMy2n y2 y1 vss vss sg13_lv_nmos w=0.15u l=1.2u ng=1
+* bottom-plate edge, held on about 1 ns after sample falls by a long-channel delay
+XMy1p y1 x2 vdd vdd sg13_lv_pmos w=0.3u l=0.8u ng=1
+XMy1n y1 x2 vss vss sg13_lv_nmos w=0.15u l=0.8u ng=1
+XMy2p y2 y1 vdd vdd sg13_lv_pmos w=0.3u l=0.8u ng=1
+XMy2n y2 y1 vss vss sg13_lv_nmos w=0.15u l=0.8u ng=1
 XMo1p no x2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMo2p nb y2 no vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMo1n nb x2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMo2n nb y2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* taper into the 1 pF bottom-plate loads
+* taper into the 1 pF bottom-plate loads, edges under 0.5 ns
 XMf1p f1 nb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMf1n f1 nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMf2p f2 f1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
