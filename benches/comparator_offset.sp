@@ -3,14 +3,20 @@ comparator offset: bisection of a dc input for the decision flip
 .param vcm=0.75 vd=0
 .param fastmode={fast}
 .param t_strobe='fastmode > 0.5 ? 2n : 314.5n'
-.param ton='fastmode > 0.5 ? 0 : 2n'
+.param ton=2n
 .param t_read='t_strobe + 4n'
 .csparam t_read={t_read}
 
 vdd vdd 0 {vdd}
 
-* comparator current as cmp_en would gate it: on 312 ns before the strobe in slow mode
-ibias vdd icmp pwl(0 {20u * fastmode} {ton + 1p} {20u * fastmode} {ton + 1n} 20u)
+* bias with pd low; cmp_en as the logic drives it, rising 312 ns before the strobe in slow mode
+vref vref_src 0 {vref}
+rref vref_src vref 50
+vpd pd_src 0 0
+rpd pd_src pd 50
+ven en_src 0 pwl(0 {vdd * fastmode} {ton} {vdd * fastmode} {ton + 0.1n} {vdd})
+ren en_src cmp_en 50
+xbias vdd 0 pd cmp_en vref icmp vcm bias
 
 vstb stb_src 0 pwl(0 0 {t_strobe} 0 {t_strobe + 0.1n} {vdd})
 rstb stb_src strobe 50
@@ -25,6 +31,11 @@ XCtn inn 0 cap_cmim w=38u l=38u
 
 xphase vdd 0 strobe sample phi1 phi1b phi2 phi2b samp_top samp_topb samp_bot samp_botb phase_gen
 x1 vdd 0 inp inn icmp phi1 phi1b phi2 phi2b outp outn comparator_core
+
+XCst samp_top 0 cap_cmim w=5.7u l=5.7u
+XCstb samp_topb 0 cap_cmim w=6.8u l=6.8u
+XCsb samp_bot 0 cap_cmim w=46.8u l=46.8u
+XCsbb samp_botb 0 cap_cmim w=45.4u l=45.4u
 
 XMlp1 lop outp vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMln1 lop outp 0 0 sg13_lv_nmos w=0.5u l=0.13u

@@ -10,13 +10,21 @@ comparator speed: 0.9 mV decisions after full-scale opposite decisions
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 vddp vddp 0 {vdd}
-
-* comparator current as cmp_en would gate it: on 312 ns before the first strobe in slow mode
-ibias vddc icmp pwl(0 {20u * fastmode} {ton} {20u * fastmode} {ton + 1n} 20u)
-ismall vddc icmp dc 0
-.param iextra='20u * (1 - fastmode)'
-.csparam iextra={iextra}
 .csparam vdd_v={vdd}
+
+* bias with pd low; cmp_en as the logic drives it, rising 312 ns before the first strobe in slow mode.
+* ven_ac lifts cmp_en for the small-signal run only, which otherwise sees slow mode's current off
+vref vref_src 0 {vref}
+rref vref_src vref 50
+vpd pd_src 0 0
+rpd pd_src pd 50
+ven en_src en_ac pwl(0 {vdd * fastmode} {ton} {vdd * fastmode} {ton + 0.1n} {vdd})
+ven_ac en_ac 0 dc 0
+ren en_src cmp_en 50
+.param en_ac='vdd * (1 - fastmode)'
+.csparam en_ac={en_ac}
+xbias vdd 0 pd cmp_en vref icmp_bias vcm bias
+vicmp icmp_bias icmp dc 0
 
 * strobe: rises at the falling clock edge, falls at the next rising edge
 vstb stb_src 0 pwl(0 0
@@ -50,11 +58,11 @@ XCtn inn 0 cap_cmim w=38u l=38u
 xphase vddp 0 strobe sample phi1 phi1b phi2 phi2b samp_top samp_topb samp_bot samp_botb phase_gen
 x1 vddc 0 inp inn icmp phi1 phi1b phi2 phi2b outp outn comparator_core
 
-* sampling loads
-ctop1 samp_top 0 200f
-ctop2 samp_topb 0 200f
-cbot1 samp_bot 0 1p
-cbot2 samp_botb 0 1p
+* sampling loads: two top-plate switches, 22 bottom-plate switches and 22 dac_switch inputs
+XCst samp_top 0 cap_cmim w=5.7u l=5.7u
+XCstb samp_topb 0 cap_cmim w=6.8u l=6.8u
+XCsb samp_bot 0 cap_cmim w=46.8u l=46.8u
+XCsbb samp_botb 0 cap_cmim w=45.4u l=45.4u
 
 * each output drives one inverter and about 10 fF
 XMlp1 lop outp vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -73,11 +81,11 @@ iprobe x1.sn x1.sp dc 0 ac 1
 
 .control
 set num_threads=1
-save strobe outp outn phi1 phi2 phi1b samp_top samp_bot x1.sp x1.sn x1.lp x1.ln x1.qp x1.qn i(vddc) i(vddp)
+save strobe outp outn phi1 phi2 phi1b samp_top samp_bot samp_botb x1.sp x1.sn x1.lp x1.ln x1.qp x1.qn i(vddc) i(vddp) i(vicmp)
 
 * track conductance and tau+ from the small-signal impedance in the track state;
 * slow mode starts with the current off, so the small-signal run adds it here
-alter ismall dc = $&iextra
+alter ven_ac dc = $&en_ac
 ac dec 1 1meg 1g
 let zd = v(x1.sp) - v(x1.sn)
 let gdiff = 2 * real(1 / zd[0])
@@ -86,7 +94,7 @@ let tauplus = cnode / gdiff
 set track_g = $&gdiff
 set tau_plus = $&tauplus
 
-alter ismall dc = 0
+alter ven_ac dc = 0
 tran 10p 570n
 
 * decisions, each read just before the strobe falls
@@ -120,8 +128,13 @@ meas tran tb90 when v(phi1b)=$&h90 rise=2
 meas tran tp10 when v(phi2)=$&h10 rise=2
 meas tran tst when v(samp_top)=$&hv fall=1
 meas tran tsb when v(samp_bot)=$&hv fall=1
+meas tran tsb90 when v(samp_bot)=$&h90 fall=1
+meas tran tsb10 when v(samp_bot)=$&h10 fall=1
+meas tran tsbb10 when v(samp_botb)=$&h10 rise=1
+meas tran tsbb90 when v(samp_botb)=$&h90 rise=1
 meas tran icore avg i(vddc) from=406.25n to=468.75n
 meas tran iphase avg i(vddp) from=406.25n to=468.75n
+meas tran iref avg i(vicmp) from=406.25n to=468.75n
 
 let dec1 = (to1 - tr1) * 1e9
 let dec3 = (to3 - tr3) * 1e9
@@ -140,7 +153,10 @@ let gap = (tp2 - tp1) * 1e12
 let width = (tp2f - tp2) * 1e9
 let nonoverlap = (tp10 - tb90) * 1e12
 let bottom = (tsb - tst) * 1e9
-let core = -icore * 1e6
+let bottom_fall = (tsb10 - tsb90) * 1e12
+let bottomb_rise = (tsbb90 - tsbb10) * 1e12
+let core = (iref - icore) * 1e6
+let reference = iref * 1e6
 let phase = -iphase * 1e6
 echo "node_cm_v = $&node_cm"
 let track_g = $track_g * 1e6
@@ -152,7 +168,10 @@ echo "gap_ps = $&gap"
 echo "phi2_ns = $&width"
 echo "nonoverlap_ps = $&nonoverlap"
 echo "bottom_delay_ns = $&bottom"
+echo "bottom_fall_ps = $&bottom_fall"
+echo "bottomb_rise_ps = $&bottomb_rise"
 echo "core_ua = $&core"
+echo "icmp_ua = $&reference"
 echo "phase_ua = $&phase"
 .endc
 .end

@@ -17,11 +17,13 @@ netlist = os.environ["SIGNOFF_NETLIST"]
 workdir = os.environ["SIGNOFF_DIR"]
 vdd = float(os.environ["SIGNOFF_VDD"])
 fast = float(os.environ.get("SIGNOFF_FAST", "1")) > 0.5
+# the configuration lets this bench name one cell, so phase_gen and bias come from ip/ here
 phase_gen = os.path.join(root, "ip", "phase_gen.spice")
+bias = os.path.join(root, "ip", "bias.spice")
 
-# slow mode starts the comparator current 312.5 ns before the strobe, as cmp_en does
+# slow mode raises cmp_en 312.5 ns before the strobe, as the logic does
 t_strobe = LEAD if fast else 312.5e-9 + LEAD
-t_current = 0.0 if fast else LEAD
+t_enable = 0.0 if fast else LEAD
 runs = 0
 
 
@@ -31,9 +33,15 @@ def deck(sign, hit, t_stop):
         f".include {header}",
         f".include {netlist}",
         f".include {phase_gen}",
+        f".include {bias}",
         f"vdd vdd 0 {vdd}",
-        f"ibias vdd icmp pwl(0 {20e-6 if fast else 0} {t_current + 1e-12} {20e-6 if fast else 0}"
-        f" {t_current + 1e-9} 20u)",
+        "vref vref_src 0 {vref}",
+        "rref vref_src vref 50",
+        "vpd pd_src 0 0",
+        "rpd pd_src pd 50",
+        f"ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 100e-12} {vdd})" if not fast else f"ven en_src 0 {vdd}",
+        "ren en_src cmp_en 50",
+        "xbias vdd 0 pd cmp_en vref icmp vcm bias",
         f"vstb stb_src 0 pwl(0 0 {t_strobe} 0 {t_strobe + 100e-12} {vdd})",
         "rstb stb_src strobe 50",
         "vsmp sample 0 0",
@@ -51,6 +59,10 @@ def deck(sign, hit, t_stop):
         "XMln2 lon outn 0 0 sg13_lv_nmos w=0.5u l=0.13u",
         "cop outp 0 10f",
         "con outn 0 10f",
+        "XCst samp_top 0 cap_cmim w=5.7u l=5.7u",
+        "XCstb samp_topb 0 cap_cmim w=6.8u l=6.8u",
+        "XCsb samp_bot 0 cap_cmim w=46.8u l=46.8u",
+        "XCsbb samp_botb 0 cap_cmim w=45.4u l=45.4u",
     ]
     if hit is not None:
         node, polarity, t_hit = hit
@@ -67,12 +79,12 @@ def deck(sign, hit, t_stop):
         ".control",
         "set num_threads=1",
         "save phi1b phi2 x1.qp x1.qn",
-        f"tran 20p {t_stop} 0 1n",
+        f"tran 20p {t_stop:.6e} 0 1n",
         f"meas tran t_edge when v(phi1b)={vdd / 2} rise=1",
         f"meas tran t_phi2 when v(phi2)={vdd / 2} rise=1",
         f"meas tran t_end when v(phi2)={vdd / 2} fall=1",
-        f"meas tran q_p find v(x1.qp) at={t_stop}",
-        f"meas tran q_n find v(x1.qn) at={t_stop}",
+        f"meas tran q_p find v(x1.qp) at={t_stop - 10e-12:.6e}",
+        f"meas tran q_n find v(x1.qn) at={t_stop - 10e-12:.6e}",
         'echo "done = 1"',
         ".endc",
         ".end",

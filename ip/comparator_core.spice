@@ -1,12 +1,9 @@
 .subckt comparator_core vdd vss inp inn icmp phi1 phi1b phi2 phi2b outp outn
 
-* tail mirror, 1:5 from the 20 uA bias; l=1u for output resistance at 0.25 V of headroom
-XMb icmp icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
-XMt1 tail icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
-XMt2 tail icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
-XMt3 tail icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
-XMt4 tail icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
-XMt5 tail icmp vss vss sg13_lv_nmos w=2u l=1u ng=1
+* tail mirror, 4.76:1 from icmp so that core and reference stay within 120 uA at tt;
+* l=1u for output resistance at 0.25 V of headroom
+XMb icmp icmp vss vss sg13_lv_nmos w=2.1u l=1u ng=1
+XMt tail icmp vss vss sg13_lv_nmos w=10u l=1u ng=5
 
 * input pair, 9 um2 each; longer would load the storage nodes past the tau+ budget
 XM1 sp inp tail vss sg13_lv_nmos w=12u l=0.75u ng=3
@@ -15,8 +12,8 @@ XM2 sn inn tail vss sg13_lv_nmos w=12u l=0.75u ng=3
 * switched diode load, three times the cross pair for a track conductance near 0.4 mS.
 * the switch is wide because any drop across it hands the track current to the cross pair
 XMs vsw phi1b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
-XMd1 sp sp vsw vdd sg13_lv_pmos w=13u l=0.13u ng=2
-XMd2 sn sn vsw vdd sg13_lv_pmos w=13u l=0.13u ng=2
+XMd1 sp sp vsw vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XMd2 sn sn vsw vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 * cross-coupled load, wide enough to carry the whole tail with the input pair saturated
 XMx1 sp sn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
