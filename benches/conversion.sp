@@ -11,10 +11,14 @@ SkoLatchSAR whole conversion at a few DC inputs
 .param vd2 = {(600 - 511) * lsb}
 .param vd3 = {(923 - 511) * lsb}
 
+* beyond full scale, which must give 1023 and never a wrapped code
+.param vd4 = 0.96
+
 * inputs move halfway through each conversion, after its sampling
 .param change1 = 1.5u
 .param change2 = {change1 + period}
-.param stop = {change1 + (fast > 0.5 ? 2 : 1) * period + 0.6u}
+.param change3 = {change2 + period}
+.param stop = {change1 + (fast > 0.5 ? 3 : 1) * period + 0.6u}
 
 vdd vdd 0 pwl(0 0 0.2u {vdd})
 vref vref_source 0 pwl(0 0 0.2u {vref})
@@ -22,7 +26,7 @@ vclk clock 0 pulse(0 {vdd} 0.3u 100p 100p 31.15n 62.5n)
 vrst reset_n 0 pwl(0 0 0.51u 0 0.5101u {vdd})
 vpd powerdown 0 0
 vmode fast_mode 0 {fast * vdd}
-vdiff diff 0 pwl(0 vd1 change1 vd1 {change1 + 10n} vd2 change2 vd2 {change2 + 10n} vd3)
+vdiff diff 0 pwl(0 vd1 change1 vd1 {change1 + 10n} vd2 change2 vd2 {change2 + 10n} vd3 change3 vd3 {change3 + 10n} vd4)
 binp inp 0 v = 0.45 + v(diff) / 2
 binn inn 0 v = 0.45 - v(diff) / 2
 

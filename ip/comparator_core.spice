@@ -1,8 +1,8 @@
 .subckt comparator_core vdd vss inp inn icmp phi1 phi1b phi2 phi2b outp outn
 
-* tail mirror, 4.76:1 from icmp so that core and reference stay within 120 uA at tt;
+* tail mirror, 4.9:1 from icmp, the most that keeps core and reference within 120 uA at tt.
 * l=1u for output resistance at 0.25 V of headroom
-XMb icmp icmp vss vss sg13_lv_nmos w=2.1u l=1u ng=1
+XMb icmp icmp vss vss sg13_lv_nmos w=2.04u l=1u ng=1
 XMt tail icmp vss vss sg13_lv_nmos w=10u l=1u ng=5
 
 * input pair, 9 um2 each; longer would load the storage nodes past the tau+ budget
@@ -12,8 +12,8 @@ XM2 sn inn tail vss sg13_lv_nmos w=12u l=0.75u ng=3
 * switched diode load, three times the cross pair for a track conductance near 0.4 mS.
 * the switch is wide because any drop across it hands the track current to the cross pair
 XMs vsw phi1b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
-XMd1 sp sp vsw vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XMd2 sn sn vsw vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XMd1 sp sp vsw vdd sg13_lv_pmos w=13u l=0.13u ng=2
+XMd2 sn sn vsw vdd sg13_lv_pmos w=13u l=0.13u ng=2
 
 * cross-coupled load, wide enough to carry the whole tail with the input pair saturated
 XMx1 sp sn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
@@ -21,10 +21,11 @@ XMx2 sn sp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * second latch: pmos inputs suit the preamp's low common mode, and the series
 * inputs leave a decided latch alone whatever the preamp does afterwards.
-* inputs at l=0.2u keep their offset under 1 mV after the preamp gain
-XMt2a t2 phi2b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMip ap sp t2 vdd sg13_lv_pmos w=3u l=0.2u ng=1
-XMin an sn t2 vdd sg13_lv_pmos w=3u l=0.2u ng=1
+* inputs and enable are wide so the latch is immune soon after phi2 rises, which ends
+* the upset window at ss with 12 uA of reference
+XMt2a t2 phi2b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3
+XMip ap sp t2 vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMin an sn t2 vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMcp lp ln ap vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMcn ln lp an vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMnp lp ln vss vss sg13_lv_nmos w=2u l=0.13u ng=1
