@@ -21,6 +21,7 @@ ip/sar_adc.spice: ip/sar_adc_netlist.py
 	$(PYTHON) ip/sar_adc_netlist.py $@
 
 unit:
+	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, for example: make comparator_speed CORNER=ss_cold FAST=0

@@ -26,7 +26,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - A 0.04 to 0.1 pC hit on the second latch or the SR latch between resolution and the logic's edge flips the result, so the real window is about 31 ns.
      - serious
      - The second latch ignores its inputs once decided, the SR latch is written only during the phi2 pulse, and its hold nodes are sized above 0.1 pC.
-     - set_window on the storage nodes of both latches. The full upset-window sweep is pending.
+     - set_window on the storage nodes of the preamp and the second latch at every corner, each mode. The SR latch and output buffer were hit only in a scratch run, and the full upset-window sweep is pending.
    * - R4
      - The impulse form of the critical-time equation gives 1.24 ns where the 10/200 ps hit gives 1.35 to 1.9 ns.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The sampling gate's largest Ron lies near 0.55 to 0.6 V at ss_cold, and no locked row sees tracking distortion.
      - serious
      - The Ron spread over 0 to 0.9 V on the MSB path is held under 70 ohm, and the tracking delay against input voltage goes into the model's sampler.
-     - The project's sampling bench. The model's use of it is pending.
+     - The project's sampling bench and its row sampling_ron_spread (50 ohm at ss_cold). The model's use of the tracking delay is pending.
    * - R8
      - A 4-clock wake-up wait leaves a bias that settles at 0.6 us spoiling the first conversion at ss_cold.
      - serious
@@ -71,9 +71,9 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The model has no sampling network, so a Ron that varies by 4.6 kohm over the input range on the MSB path would give about -48 dB of third harmonic near Nyquist while the model still reports about 60 dB.
      - serious
      - The sampling bench measures the tracking delay against input voltage at each corner, and the model's sampler is to apply it.
-     - The sampling bench. The model is pending.
+     - The sampling bench prints the tracking-delay spread of the whole network over 0 to 0.9 V, 266 ps at most over the corners (about -74 dB of third harmonic at 500 kHz). The model is pending.
    * - S2
      - A phi2 pulse long enough to write a 0.9 mV decision keeps a second latch that decided early exposed for more than 2 ns, and the open SR latch follows a hit on it.
      - serious
-     - See the comparator_core description.
-     - set_window on the second latch's storage nodes at every corner.
+     - The second latch's inputs sit in series with its enable, so once decided it ignores the preamp, and its nodes hold a decision against 0.1 pC for the rest of the phi2 pulse. The SR hold nodes carry a cap_cmim each and kept a decision against 0.1 pC at ss_cold in a scratch run outside CI (critical charge between 0.1 and 0.2 pC).
+     - set_window scans hit times over the whole phi2 pulse on both second-latch nodes at every corner. The widest second-latch window is 1.33 ns at ss_cold.

@@ -18,7 +18,37 @@ The analog blocks are hand-written ngspice subcircuits on the kit's devices, and
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the whole sign-off run that `make test` made on 2026-12-24 (`signoff run signoff/skolatchsar.toml`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. No block is drawn yet, so nothing here is extracted, and the real-number model does not exist yet. Worst is the worst value over the corners tt, ss_hot, ss_cold and ff_cold and both modes, where the row runs there.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| conversion_typical: codes of whole conversions | at most 2 LSB | 0 LSB | tt, both modes | schematic |
+| dc_codes: nine DC inputs across the range | at most 2 LSB | 0 LSB | every corner | schematic |
+| decision_time: 0.9 mV after a full-scale opposite decision | at most 8 ns | 1.92 ns | ss_cold | schematic (the row asks for the extracted core) |
+| offset_sigma: 30 mismatch samples | at most 4 mV | 3.04 mV | tt, both modes | schematic |
+| critical_time: 0.1 pC at 17.6 mV | at most 2 ns | 1.87 ns | ss_cold | schematic (the row asks for the extracted core) |
+| model_agreement | at most 30% | not measured | | model not built |
+| bias_startup: within 2% after supply ramp or pd release | at most 1 us | 0.594 us | ss_cold, slow mode | schematic |
+| wakeup: first correct code after pd release | at most 2 us | 1.415 us | ss_cold, both modes | schematic |
+| supply_current: vdd plus vref, analog part | at most 300 uA | 152.5 uA | tt, fast mode | schematic |
+| powerdown_current (stretch) | at most 1 uA | 0.069 uA | tt | schematic |
+| sndr, sndr_stretch | at least 56 dB, 59 dB | not measured | | model not built |
+| logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL |
+| logic_bench, flow rows | | not measured | | not built |
+| sampling_ron_spread (project row) | at most 70 ohm | 50.4 ohm | ss_cold | schematic |
+| sampling_settling (project row) | at most 312 ns | 17.6 ns | ss_cold | schematic |
+| dac_settling (project row) | at most 25 ns | 10.5 ns | ss_hot | schematic |
+
+The supply figure leaves out the logic, which runs as RTL and draws nothing in the simulation. The same run printed these comparator figures (comparator_speed, fast mode):
+
+| Corner | tau+ | tau- | Decision | Storage-node common mode | Comparator current |
+|---|---|---|---|---|---|
+| tt | 89 ps | 128 ps | 1.24 ns | 0.720 V | 118.8 uA |
+| ss_hot | 100 ps | 184 ps | 1.65 ns | 0.579 V | 119.2 uA |
+| ss_cold | 109 ps | 175 ps | 1.92 ns | 0.524 V | 69.5 uA |
+| ff_cold | 79 ps | 113 ps | 1.03 ns | 0.865 V | 122.0 uA |
+
+The sampling bench printed a tracking-delay spread over 0 to 0.9 V of at most 266 ps (tt), which gives about -74 dB of third harmonic for a full-scale 500 kHz input. The open items, among them the drawn core, the model, the logic's flow and the slow-corner comparator budgets, are listed in `signoff/pending`.
 
 ## Getting started
 

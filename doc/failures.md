@@ -43,3 +43,15 @@ Each note gives what failed in simulation, its cause and the fix. All runs are s
 **Second-latch scan too narrow.** The first scan of lp and ln looked only near the rise of phi2, so it never tested the decided latch. The candidates now span the whole phi2 pulse.
 
 **Control-language traps.** `<` and `>` are redirections in ngspice control, `gt` is an operator name, and `{fast}` inside a quoted `.param` fails. The benches use the `lt` and `gt` operators and `.param fastmode={fast}`.
+
+**Critical time over the schematic budget at the slow corners.** With the real bias the comparator reference falls to 11.8 uA at ss_cold, 41% below tt, because a constant-gm reference tracks mobility. The critical time came out at 1.87 ns at ss_cold and 1.57 ns at ss_hot against the plan's 1.5 ns schematic budget (the locked limit of 2 ns is met), and tau+ at 109 ps against 100 ps. Four attempts were recorded at ss_cold (fast mode, sp pulled up at +17.6 mV): a wider diode load with a 283 ps gap gave 2.12 ns, the 13u diode load with a 4.9:1 mirror 2.05 ns, a wider second-latch enable and inputs 1.93 ns, and a 190 ps gap 1.87 ns, which is the design now. A wider diode load met tau+ but raised tau- to 199 ps and widened the window. The remaining lever is a comparator reference that holds its current at ss_cold, which is listed in `signoff/pending`.
+
+**Bistable phase generator.** phi1b = nand(not strobe, phi2b) together with phi2 = nor(phi1, pulse end) formed a loop that could hold phi2 high with the strobe low. The strobe now gates phi2 through nand(strobe, delayed strobe).
+
+**set_window measures out of interval.** The stop time was written with 17 digits and fell past the last time point. It is now written with 7 digits and the measures end 10 ps before it.
+
+**Comparator current over budget.** A 5:1 mirror on the 19.8 uA reference, with the latch switching, gave 120.7 uA at tt. The mirror is now 4.9:1 (118.8 uA).
+
+## whole converter
+
+**Whole-converter runs still too slow.** With reltol 1e-4, dc_codes (nine conversions) took 11.9 minutes at tt, because each strobe and each DAC step costs 200 to 280 time points of 5 to 10 ps. The whole-converter decks now set reltol 1e-3, which halves the time points. At tt the nine codes of dc_codes were the same in both runs, and dc_codes takes 6 to 7.5 minutes of CPU at each corner.
