@@ -44,7 +44,7 @@ Each note gives what failed in simulation, its cause and the fix. All runs are s
 
 **Control-language traps.** `<` and `>` are redirections in ngspice control, `gt` is an operator name, and `{fast}` inside a quoted `.param` fails. The benches use the `lt` and `gt` operators and `.param fastmode={fast}`.
 
-**Critical time over the schematic budget at the slow corners.** With the real bias the comparator reference falls to 11.8 uA at ss_cold, 41% below tt, because a constant-gm reference tracks mobility. The critical time came out at 1.87 ns at ss_cold and 1.57 ns at ss_hot against the plan's 1.5 ns schematic budget (the locked limit of 2 ns is met), and tau+ at 109 ps against 100 ps. Four attempts were recorded at ss_cold (fast mode, sp pulled up at +17.6 mV): a wider diode load with a 283 ps gap gave 2.12 ns, the 13u diode load with a 4.9:1 mirror 2.05 ns, a wider second-latch enable and inputs 1.93 ns, and a 190 ps gap 1.87 ns, which is the design now. A wider diode load met tau+ but raised tau- to 199 ps and widened the window. The remaining lever is a comparator reference that holds its current at ss_cold, which is listed in `signoff/pending`.
+**Critical time over the schematic budget at the slow corners.** With the real bias the comparator reference falls to 11.8 uA at ss_cold, 41% below tt, because a constant-gm reference tracks mobility. The critical time came out at 1.87 ns at ss_cold and 1.57 ns at ss_hot against the 1.5 ns schematic budget of SkoLatchSAR architecture (Budgets) (the locked limit of 2 ns is met), and tau+ at 109 ps against 100 ps. Four attempts were recorded at ss_cold (fast mode, sp pulled up at +17.6 mV): a wider diode load with a 283 ps gap gave 2.12 ns, the 13u diode load with a 4.9:1 mirror 2.05 ns, a wider second-latch enable and inputs 1.93 ns, and a 190 ps gap 1.87 ns, which is the design now. A wider diode load met tau+ but raised tau- to 199 ps and widened the window. The remaining lever is a comparator reference that holds its current at ss_cold, which is listed in `signoff/pending`.
 
 **Bistable phase generator.** phi1b = nand(not strobe, phi2b) together with phi2 = nor(phi1, pulse end) formed a loop that could hold phi2 high with the strobe low. The strobe now gates phi2 through nand(strobe, delayed strobe).
 
