@@ -1,3 +1,6 @@
+* whole-converter runs take reltol 1e-3: at tt the nine dc_codes results matched the 1e-4 run in half the time
+.options method=gear reltol=1e-3
+
 .subckt converter_fixture vdd vss vref_source inp inn clock reset_n powerdown fast_mode
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
 

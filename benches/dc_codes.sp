@@ -2,8 +2,6 @@ SkoLatchSAR DC codes across the input range
 
 .include ip/sar_adc.spice
 .include benches/converter_fixture.spice
-* whole-converter runs take reltol 1e-3: at tt the nine dc_codes matched the 1e-4 run and took 40% less time
-.options method=gear reltol=1e-3
 
 * code centres, so a correct converter never sits on a transition
 .param lsb = {1.8 / 1024}

@@ -2,8 +2,6 @@ SkoLatchSAR supply and reference current in power-down
 
 .include ip/sar_adc.spice
 .include benches/converter_fixture.spice
-* whole-converter runs take reltol 1e-3: at tt the nine dc_codes matched the 1e-4 run and took 40% less time
-.options method=gear reltol=1e-3
 
 * one conversion, then power-down from 2.2 us; the mean is taken from 3 to 4 us
 .param lsb = {1.8 / 1024}

@@ -2,8 +2,6 @@ SkoLatchSAR first code after power-down release
 
 .include ip/sar_adc.spice
 .include benches/converter_fixture.spice
-* whole-converter runs take reltol 1e-3: at tt the nine dc_codes matched the 1e-4 run and took 40% less time
-.options method=gear reltol=1e-3
 
 * powered down through the supply ramp, released at 2 us
 .param lsb = {1.8 / 1024}
