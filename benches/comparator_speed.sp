@@ -1,5 +1,7 @@
 comparator speed: 0.9 mV decisions after full-scale opposite decisions
 
+.include benches/comparator_fixture.spice
+
 .param period=62.5n half=31.25n
 .param t0=343.75n
 .param fastmode={fast}
@@ -15,15 +17,11 @@ vddp vddp 0 {vdd}
 * bias with pd low; cmp_en as the logic drives it, rising 312 ns before the first strobe in slow mode.
 * ven_ac lifts cmp_en for the small-signal run only, which otherwise sees slow mode's current off
 vref vref_src 0 {vref}
-rref vref_src vref 50
 vpd pd_src 0 0
-rpd pd_src pd 50
 ven en_src en_ac pwl(0 {vdd * fastmode} {ton} {vdd * fastmode} {ton + 0.1n} {vdd})
 ven_ac en_ac 0 dc 0
-ren en_src cmp_en 50
 .param en_ac='vdd * (1 - fastmode)'
 .csparam en_ac={en_ac}
-xbias vdd 0 pd cmp_en vref icmp_bias vcm bias
 vicmp icmp_bias icmp dc 0
 
 * strobe: rises at the falling clock edge, falls at the next rising edge
@@ -32,11 +30,9 @@ vstb stb_src 0 pwl(0 0
 + {t0 + period} 0 {t0 + period + 0.1n} {vdd} {t0 + period + half} {vdd} {t0 + period + half + 0.1n} 0
 + {t0 + 2*period} 0 {t0 + 2*period + 0.1n} {vdd} {t0 + 2*period + half} {vdd} {t0 + 2*period + half + 0.1n} 0
 + {t0 + 3*period} 0 {t0 + 3*period + 0.1n} {vdd} {t0 + 3*period + half} {vdd} {t0 + 3*period + half + 0.1n} 0)
-rstb stb_src strobe 50
 
 * sample falls at the rising edge before the first strobe
 vsmp smp_src 0 pwl(0 {vdd} {t0 - half} {vdd} {t0 - half + 0.1n} 0)
-rsmp smp_src sample 50
 
 * inputs: -full scale, +0.9 mV, +full scale, -0.9 mV, each set at the rising clock edge
 vinp inp_src 0 pwl(0 {vcm}
@@ -49,45 +45,26 @@ vinn inn_src 0 pwl(0 {vcm}
 + {t0 + half} {vcm + vbig} {t0 + half + 1n} {vcm - vsmall}
 + {t0 + period + half} {vcm - vsmall} {t0 + period + half + 1n} {vcm - vbig}
 + {t0 + 2*period + half} {vcm - vbig} {t0 + 2*period + half + 1n} {vcm + vsmall})
-rinp inp_src inp 200
-rinn inn_src inn 200
-XCtp inp 0 cap_cmim w=38u l=38u
-XCtn inn 0 cap_cmim w=38u l=38u
 
-* device under test
-xphase vddp 0 strobe sample phi1 phi1b phi2 phi2b samp_top samp_topb samp_bot samp_botb phase_gen
-x1 vddc 0 inp inn icmp phi1 phi1b phi2 phi2b outp outn comparator_core
-
-* sampling loads: two top-plate switches, 22 bottom-plate switches and 22 dac_switch inputs
-XCst samp_top 0 cap_cmim w=5.7u l=5.7u
-XCstb samp_topb 0 cap_cmim w=6.8u l=6.8u
-XCsb samp_bot 0 cap_cmim w=46.8u l=46.8u
-XCsbb samp_botb 0 cap_cmim w=45.4u l=45.4u
-
-* each output drives one inverter and about 10 fF
-XMlp1 lop outp vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMln1 lop outp 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XMlp2 lon outn vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMln2 lon outn 0 0 sg13_lv_nmos w=0.5u l=0.13u
-cop outp 0 10f
-con outn 0 10f
+xfix vdd vddc vddp 0 vref_src pd_src en_src stb_src smp_src inp_src inn_src icmp_bias icmp outp outn
++ comparator_fixture
 
 * differential probe current into the storage nodes, for the track conductance
-iprobe x1.sn x1.sp dc 0 ac 1
+iprobe xfix.x1.sn xfix.x1.sp dc 0 ac 1
 
-.ic v(x1.qp)=0 v(x1.qn)={vdd}
+.ic v(xfix.x1.qp)=0 v(xfix.x1.qn)={vdd}
 
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save strobe outp outn phi1 phi2 phi1b samp_top samp_bot samp_botb x1.sp x1.sn x1.lp x1.ln x1.qp x1.qn i(vddc) i(vddp) i(vicmp)
+save xfix.strobe outp outn xfix.phi1 xfix.phi2 xfix.phi1b xfix.samp_top xfix.samp_bot xfix.samp_botb xfix.x1.sp xfix.x1.sn xfix.x1.lp xfix.x1.ln xfix.x1.qp xfix.x1.qn i(vddc) i(vddp) i(vicmp)
 
 * track conductance and tau+ from the small-signal impedance in the track state;
 * slow mode starts with the current off, so the small-signal run adds it here
 alter ven_ac dc = $&en_ac
 ac dec 1 1meg 1g
-let zd = v(x1.sp) - v(x1.sn)
+let zd = v(xfix.x1.sp) - v(xfix.x1.sn)
 let gdiff = 2 * real(1 / zd[0])
 let cnode = 2 * imag(1 / zd[3]) / (2 * pi * 1e9)
 let tauplus = cnode / gdiff
@@ -108,30 +85,30 @@ meas tran d3 find v(outp) at=562.25n
 let ok = (d0 lt 0.2 * vdd_v) and (d1 gt 0.8 * vdd_v) and (d2 gt 0.8 * vdd_v) and (d3 lt 0.2 * vdd_v)
 
 * strobe 50% to output 50% on the small decisions
-meas tran tr1 when v(strobe)=$&hv rise=2
+meas tran tr1 when v(xfix.strobe)=$&hv rise=2
 meas tran to1 when v(outp)=$&hv rise=1
-meas tran tr3 when v(strobe)=$&hv rise=4
+meas tran tr3 when v(xfix.strobe)=$&hv rise=4
 meas tran to3 when v(outn)=$&hv rise=1
 
 * tau- from the growth of the storage-node difference on the +0.9 mV decision
-let vds = v(x1.sn) - v(x1.sp)
+let vds = v(xfix.x1.sn) - v(xfix.x1.sp)
 meas tran tg1 when vds=5m rise=1 from=$&tr1
 meas tran tg2 when vds=50m rise=1 from=$&tr1
 
 * storage-node common mode and phases
-meas tran vcmnode find v(x1.sp) at=405n
-meas tran vcmnode2 find v(x1.sn) at=405n
-meas tran tp1 when v(phi1b)=$&hv rise=2
-meas tran tp2 when v(phi2)=$&hv rise=2
-meas tran tp2f when v(phi2)=$&hv fall=2
-meas tran tb90 when v(phi1b)=$&h90 rise=2
-meas tran tp10 when v(phi2)=$&h10 rise=2
-meas tran tst when v(samp_top)=$&hv fall=1
-meas tran tsb when v(samp_bot)=$&hv fall=1
-meas tran tsb90 when v(samp_bot)=$&h90 fall=1
-meas tran tsb10 when v(samp_bot)=$&h10 fall=1
-meas tran tsbb10 when v(samp_botb)=$&h10 rise=1
-meas tran tsbb90 when v(samp_botb)=$&h90 rise=1
+meas tran vcmnode find v(xfix.x1.sp) at=405n
+meas tran vcmnode2 find v(xfix.x1.sn) at=405n
+meas tran tp1 when v(xfix.phi1b)=$&hv rise=2
+meas tran tp2 when v(xfix.phi2)=$&hv rise=2
+meas tran tp2f when v(xfix.phi2)=$&hv fall=2
+meas tran tb90 when v(xfix.phi1b)=$&h90 rise=2
+meas tran tp10 when v(xfix.phi2)=$&h10 rise=2
+meas tran tst when v(xfix.samp_top)=$&hv fall=1
+meas tran tsb when v(xfix.samp_bot)=$&hv fall=1
+meas tran tsb90 when v(xfix.samp_bot)=$&h90 fall=1
+meas tran tsb10 when v(xfix.samp_bot)=$&h10 fall=1
+meas tran tsbb10 when v(xfix.samp_botb)=$&h10 rise=1
+meas tran tsbb90 when v(xfix.samp_botb)=$&h90 rise=1
 meas tran icore avg i(vddc) from=406.25n to=468.75n
 meas tran iphase avg i(vddp) from=406.25n to=468.75n
 meas tran iref avg i(vicmp) from=406.25n to=468.75n

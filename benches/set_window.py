@@ -20,6 +20,7 @@ fast = float(os.environ.get("SIGNOFF_FAST", "1")) > 0.5
 # the configuration lets this bench name one cell, so phase_gen and bias come from ip/ here
 phase_gen = os.path.join(root, "ip", "phase_gen.spice")
 bias = os.path.join(root, "ip", "bias.spice")
+fixture = os.path.join(root, "benches", "comparator_fixture.spice")
 
 # slow mode raises cmp_en 312.5 ns before the strobe, as the logic does
 t_strobe = LEAD if fast else 312.5e-9 + LEAD
@@ -34,57 +35,39 @@ def deck(sign, hit, t_stop):
         f".include {netlist}",
         f".include {phase_gen}",
         f".include {bias}",
+        f".include {fixture}",
         f"vdd vdd 0 {vdd}",
         "vref vref_src 0 {vref}",
-        "rref vref_src vref 50",
         "vpd pd_src 0 0",
-        "rpd pd_src pd 50",
         f"ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 100e-12} {vdd})" if not fast else f"ven en_src 0 {vdd}",
-        "ren en_src cmp_en 50",
-        "xbias vdd 0 pd cmp_en vref icmp vcm bias",
         f"vstb stb_src 0 pwl(0 0 {t_strobe} 0 {t_strobe + 100e-12} {vdd})",
-        "rstb stb_src strobe 50",
-        "vsmp sample 0 0",
+        "vsmp smp_src 0 0",
         f"vinp inp_src 0 {VCM + sign * INPUT / 2}",
         f"vinn inn_src 0 {VCM - sign * INPUT / 2}",
-        "rinp inp_src inp 200",
-        "rinn inn_src inn 200",
-        "XCtp inp 0 cap_cmim w=38u l=38u",
-        "XCtn inn 0 cap_cmim w=38u l=38u",
-        "xphase vdd 0 strobe sample phi1 phi1b phi2 phi2b samp_top samp_topb samp_bot samp_botb phase_gen",
-        "x1 vdd 0 inp inn icmp phi1 phi1b phi2 phi2b outp outn comparator_core",
-        "XMlp1 lop outp vdd vdd sg13_lv_pmos w=1u l=0.13u",
-        "XMln1 lop outp 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-        "XMlp2 lon outn vdd vdd sg13_lv_pmos w=1u l=0.13u",
-        "XMln2 lon outn 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-        "cop outp 0 10f",
-        "con outn 0 10f",
-        "XCst samp_top 0 cap_cmim w=5.7u l=5.7u",
-        "XCstb samp_topb 0 cap_cmim w=6.8u l=6.8u",
-        "XCsb samp_bot 0 cap_cmim w=46.8u l=46.8u",
-        "XCsbb samp_botb 0 cap_cmim w=45.4u l=45.4u",
+        "xfix vdd vdd vdd 0 vref_src pd_src en_src stb_src smp_src inp_src inn_src icmp icmp outp outn"
+        " comparator_fixture",
     ]
     if hit is not None:
         node, polarity, t_hit = hit
         points = " ".join(f"{t:.6e} {i:.6e}" for t, i in hit_pwl(t_hit, CHARGE))
         # nmos drains pull the node down, pmos drains pull it up
-        ends = f"x1.{node} 0" if polarity == "down" else f"vdd x1.{node}"
+        ends = f"xfix.x1.{node} 0" if polarity == "down" else f"vdd xfix.x1.{node}"
         lines.append(f"ihit {ends} pwl({points})")
 
     # the sr latch starts on the opposite decision, so a hit that stops the write counts
     high, low = ("qn", "qp") if sign > 0 else ("qp", "qn")
     lines += [
-        f".ic v(x1.{high})={vdd} v(x1.{low})=0",
+        f".ic v(xfix.x1.{high})={vdd} v(xfix.x1.{low})=0",
         ".options method=gear reltol=1e-4",
         ".control",
         "set num_threads=1",
-        "save phi1b phi2 x1.qp x1.qn",
+        "save xfix.phi1b xfix.phi2 xfix.x1.qp xfix.x1.qn",
         f"tran 20p {t_stop:.6e} 0 1n",
-        f"meas tran t_edge when v(phi1b)={vdd / 2} rise=1",
-        f"meas tran t_phi2 when v(phi2)={vdd / 2} rise=1",
-        f"meas tran t_end when v(phi2)={vdd / 2} fall=1",
-        f"meas tran q_p find v(x1.qp) at={t_stop - 10e-12:.6e}",
-        f"meas tran q_n find v(x1.qn) at={t_stop - 10e-12:.6e}",
+        f"meas tran t_edge when v(xfix.phi1b)={vdd / 2} rise=1",
+        f"meas tran t_phi2 when v(xfix.phi2)={vdd / 2} rise=1",
+        f"meas tran t_end when v(xfix.phi2)={vdd / 2} fall=1",
+        f"meas tran q_p find v(xfix.x1.qp) at={t_stop - 10e-12:.6e}",
+        f"meas tran q_n find v(xfix.x1.qn) at={t_stop - 10e-12:.6e}",
         'echo "done = 1"',
         ".endc",
         ".end",
