@@ -5,9 +5,9 @@ PYTHON ?= python3
 BENCHES := dc_codes comparator_speed comparator_offset set_window bias_startup wakeup supply
 SINGLE_MODE := powerdown sampling
 
-.PHONY: all rtl netlist unit signoff test conversion $(BENCHES) $(SINGLE_MODE) clean
+.PHONY: all rtl netlist layout unit signoff test conversion $(BENCHES) $(SINGLE_MODE) clean
 
-all: rtl netlist
+all: rtl netlist layout
 
 rtl: build/rtl/sar_logic.vvp
 
@@ -22,6 +22,7 @@ ip/sar_adc.spice: ip/sar_adc_netlist.py
 
 unit:
 	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check klayout
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, for example: make comparator_speed CORNER=ss_cold FAST=0
@@ -46,3 +47,11 @@ test: all unit signoff
 
 clean:
 	rm -rf build
+
+# drawn comparator core
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/comparator_core.gds
+
+build/layout/comparator_core.gds: layout/comparator_core.py ip/comparator_core.spice
+	$(LAYOUT_PYTHON) layout/comparator_core.py $@

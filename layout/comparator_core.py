@@ -1,0 +1,645 @@
+import argparse
+import itertools
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "comparator_core"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+}
+LABEL = 25
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIAS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}
+SUPPLIES = {"vdd", "vss"}
+
+# lengths in nm
+GRID = 600
+WIRE = 290
+HALF = WIRE // 2
+VIA = 190
+REACH = 355
+RAIL = 780
+RAIL_GAP = 900
+SOURCE_BAR = (-565, -275)
+INNER = 700
+OUTER_GATE = -1520
+MARGIN = 300
+
+# channel tracks from the bottom, with None for an empty pitch
+CHANNELS = {
+    "bias": ["phi1", "icmp", "inp", "tail", "inn", "icmp"],
+    "preamp": ["sp", None, None, "sn"],
+    "latch": ["phi2b", "ap", "lp", "vss", "ln", "an", "phi2b"],
+    "sr": ["outp", "qp", "wp", "phi2", "wn", "qn", "outn"],
+}
+
+# nets that stay inside a row on a bar at its outer side, with layer and height
+BUSES = {
+    "load": {"vsw": ("m3", -420), "phi1b": ("m4", -1290)},
+    "latch": {"t2": ("m3", -420)},
+}
+
+# transistor rows, with kind and direction from the outer edge (1 up, -1 down)
+ROWS = {"input": ("nmos", 1), "load": ("pmos", -1), "latch": ("pmos", 1), "reset": ("nmos", -1),
+        "sr": ("nmos", 1), "hold": ("pmos", -1)}
+
+# from the bottom
+STACK = [("rail", "vss"), ("channel", "bias"), ("row", "input"), ("channel", "preamp"), ("row", "load"),
+         ("rail", "vdd"), ("row", "latch"), ("channel", "latch"), ("row", "reset"), ("rail", "vss"),
+         ("row", "sr"), ("channel", "sr"), ("row", "hold"), ("rail", "vdd")]
+
+# n-side devices, drawn right of the axis, and their p-side twins, drawn mirrored on the left
+PARTNERS = {
+    "XM2": "XM1", "XMx2": "XMx1", "XMd2": "XMd1", "XMin": "XMip", "XMcn": "XMcp", "XMnn": "XMnp", "XMrn": "XMrp",
+    "XMran": "XMrap", "XMwn": "XMwp", "XMwne": "XMwpe", "XMhp2": "XMhp1", "XMhn2": "XMhn1",
+    "XMnp2": "XMop", "XMnn2": "XMon", "XCqn": "XCqp",
+}
+
+
+@dataclass
+class Part:
+    name: str
+    model: str
+    nets: list
+    size: dict
+
+
+@dataclass
+class Terminal:
+    net: str
+    x: int
+    y: int
+    layer: str
+    channel: str = ""
+
+
+@dataclass
+class Slot:
+    name: str
+    count: int
+    col: int = 0
+    mirror: bool = False
+    kind: str = ""
+    width: int = 0
+    length: int = 0
+    fingers: int = 1
+    nets: dict = field(default_factory=dict)
+    plan: dict = field(default_factory=dict)
+    outer_gate: bool = False
+    trunk: str = ""
+
+
+@dataclass
+class Row:
+    name: str
+    kind: str
+    facing: int
+    channels: tuple
+    slots: list = field(default_factory=list)
+    outer: int = 0
+    rail: int = 0
+
+    @property
+    def layer(self):
+        return "m3" if self.facing == 1 else "m5"
+
+    def height(self):
+        return max((slot.width // slot.fingers for slot in self.slots if slot.kind), default=0)
+
+    def inner_edge(self):
+        return self.outer + self.facing * (self.height() + INNER)
+
+    def outer_reach(self):
+        return OUTER_GATE if any(slot.outer_gate for slot in self.slots) else SOURCE_BAR[0]
+
+
+def nanometres(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
+    if not match:
+        raise ValueError(f"not a size: {text}")
+    scale = {"": 1e9, "u": 1e3, "n": 1.0, "m": 1e6}[match[2].lower()[:1]]
+    return round(float(match[1]) * scale)
+
+
+def read_netlist(path):
+    lines, inside, ports, parts = [], False, [], {}
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == CELL:
+            inside, ports = True, words[2:]
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            size = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            parts[words[0]] = Part(words[0], plain[-1], plain[:-1], size)
+        elif inside:
+            raise ValueError(f"{path}: no layout for the line '{line}'")
+    if not parts:
+        raise ValueError(f"{path}: no subcircuit {CELL}")
+    for part in parts.values():
+        if part.model not in ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"):
+            raise ValueError(f"{path}: {part.name} is a {part.model}, which this layout does not draw")
+    return ports, parts
+
+
+def centroid_pattern(fingers):
+    """Finger order of a matched pair, with 'A' and 'B' on one centroid and 'D' for dummies."""
+    count = 2 * fingers + fingers % 2
+    middle = count // 2 if fingers % 2 else None
+    places = [place for place in range(count) if place != middle]
+    best = None
+    for chosen in itertools.combinations(places, fingers):
+        others = [place for place in places if place not in chosen]
+        if sum(chosen) != sum(others):
+            continue
+        order = ["D" if place == middle else "A" if place in chosen else "B" for place in range(count)]
+        mirrored = all(order[place] != order[count - 1 - place] for place in places)
+        runs = sum(first == second for first, second in zip(order, order[1:]))
+        score = (not mirrored, runs)
+        if best is None or score < best[0]:
+            best = (score, order)
+    if best is None:
+        raise ValueError(f"no common-centroid order for {fingers} fingers")
+    return ["D"] + best[1] + ["D"]
+
+
+class Canvas:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.cell = self.layout.create_cell(CELL)
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.pcells = {}
+
+    def box(self, layer, x1, y1, x2, y2, trans=db.Trans()):
+        shape = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(trans)
+        self.cell.shapes(self.index[layer]).insert(shape)
+
+    def square(self, layer, x, y, half, trans=db.Trans()):
+        self.box(layer, x - half, y - half, x + half, y + half, trans)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(LAYERS[layer][0], LABEL)).insert(db.Text(text, x, y))
+
+    def pcell(self, name, **parameters):
+        key = (name, tuple(sorted(parameters.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", parameters)
+            if cell is None:
+                raise RuntimeError(f"the PDK's PCell {name} is not loaded")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def place(self, cell, trans):
+        self.cell.insert(db.CellInstArray(cell.cell_index(), trans))
+
+    def stack(self, x, y, lower, upper, trans=db.Trans(), below=HALF, above=HALF):
+        """Vias from metal lower to metal upper, with pads above the lowest from y - below to y + above."""
+        low, high = METALS.index(lower), METALS.index(upper)
+        self.square(lower, x, y, HALF, trans)
+        for metal in METALS[low + 1:high + 1]:
+            self.box(metal, x - HALF, y - below, x + HALF, y + above, trans)
+        for metal in METALS[low:high]:
+            self.square(VIAS[metal], x, y, VIA // 2, trans)
+
+    def boxes(self, cell, layer):
+        found = {shape.bbox() for shape in cell.each_shape(self.index[layer])}
+        return sorted((box for box in found if not box.empty()), key=lambda box: (box.left, box.bottom))
+
+
+def orientation(mirror, facing, x, y):
+    code = {(False, 1): db.Trans.R0, (True, 1): db.Trans.M90, (False, -1): db.Trans.M0, (True, -1): db.Trans.R180}
+    return db.Trans(code[(mirror, facing)], x, y)
+
+
+def mos_cell(canvas, kind, width, length, fingers):
+    cell = canvas.pcell(kind, w=f"{width / 1000:g}u", l=f"{length / 1000:g}u", ng=fingers)
+    active = max(canvas.boxes(cell, "activ"), key=lambda box: box.area())
+    strips = sorted({(box.left, box.right) for box in canvas.boxes(cell, "m1") if box.height() == active.height()})
+    gates = sorted({(box.left, box.right) for box in canvas.boxes(cell, "poly")})
+    if len(strips) != fingers + 1 or len(gates) != fingers:
+        raise RuntimeError(f"{kind} w={width} l={length} ng={fingers}: unexpected PCell geometry")
+    return cell, active, strips, gates
+
+
+def mos_slot(canvas, part, mirror=False, centre=False, fingers=None, nets=None, margin=None):
+    kind = "nmos" if part.model.endswith("nmos") else "pmos"
+    width, length = nanometres(part.size["w"]), nanometres(part.size["l"])
+    total = int(part.size.get("ng", "1"))
+    fingers = fingers or total
+    width = width * fingers // total
+    nets = nets or dict(zip("dgsb", part.nets))
+    supply = "vss" if kind == "nmos" else "vdd"
+    wired = [key for key in "sdg" if nets[key] != supply and not (key == "g" and nets["g"] == nets["d"])]
+    _, active, _, _ = mos_cell(canvas, kind, width, length, fingers)
+    margin = margin or (700 if kind == "pmos" else 600)
+    count = max(len(wired) + 1, math.ceil((active.width() + margin) / GRID))
+    if centre:
+        count += count % 2
+        plan = {"d": [count // 2 - 1, count // 2], "g": [0, count - 1], "s": [1, count - 2]}
+    else:
+        spread = {3: [0, count // 2, count - 1], 2: [0, count - 1], 1: [count // 2], 0: []}[len(wired)]
+        plan = {key: [column] for key, column in zip(wired, spread)}
+        if "d" in plan and nets["g"] == nets["d"]:
+            free = [column for column in range(count) if column not in spread]
+            plan["tie"] = [min(free, key=lambda column: abs(column - plan["d"][0]))]
+    return Slot(part.name, count, 0, mirror, kind, width, length, fingers, nets, plan)
+
+
+def draw_mos(canvas, row, slot):
+    """One transistor in its slot, with alternating source and drain strips wired at the columns of its plan."""
+    cell, active, strips, gates = mos_cell(canvas, slot.kind, slot.width, slot.length, slot.fingers)
+    finger = active.height()
+    origin = (slot.col + slot.count) * GRID if slot.mirror else slot.col * GRID
+    outer = row.outer + row.facing * (row.height() - finger)
+    trans = orientation(slot.mirror, row.facing, origin, outer)
+    shift = (slot.count * GRID - active.width()) // 20 * 10
+    canvas.place(cell, trans * db.Trans(shift, 0))
+    nets, plan, layer = slot.nets, slot.plan, row.layer
+    supply = "vss" if slot.kind == "nmos" else "vdd"
+    sources = [(shift + left, shift + right) for left, right in strips[0::2]]
+    drains = [(shift + left, shift + right) for left, right in strips[1::2]]
+    gates = [(shift + left, shift + right) for left, right in gates]
+    rail = row.facing * (row.rail - outer)
+    terminals = []
+
+    def centre(column):
+        return column * GRID + GRID // 2
+
+    def wired(net, x, y):
+        terminals.append(Terminal(net, trans.disp.x + (-x if slot.mirror else x), outer + row.facing * y, layer))
+
+    # dummy tied to the rail
+    if all(nets[key] == supply for key in "dgs"):
+        for left, right in sources + drains:
+            canvas.box("m1", left, rail, right, 0, trans)
+        for left, right in gates:
+            middle = (left + right) // 10 * 5
+            canvas.box("poly", left, -640, right, 0, trans)
+            canvas.square("cont", middle, -480, 80, trans)
+            canvas.box("m1", sources[0][0], -610, middle + HALF, -350, trans)
+        return terminals
+    if nets["d"] in SUPPLIES or nets["g"] in SUPPLIES:
+        raise ValueError(f"{slot.name}: a drain or gate on a supply is drawn only for dummies")
+
+    # sources
+    if nets["s"] == supply:
+        for left, right in sources:
+            canvas.box("m1", left, rail, right, 0, trans)
+    else:
+        low, high = SOURCE_BAR
+        xs = [centre(column) for column in plan["s"]]
+        for left, right in sources:
+            canvas.box("m1", left, low, right, 0, trans)
+        canvas.box("m1", min([sources[0][0]] + [x - HALF for x in xs]), low,
+                   max([sources[-1][1]] + [x + HALF for x in xs]), high, trans)
+        for x in xs:
+            canvas.stack(x, (low + high) // 2, "m1", layer, trans, above=REACH)
+            wired(nets["s"], x, (low + high) // 2)
+
+    # drains onto a metal2 bar
+    y = finger - 195
+    xs = [centre(column) for column in plan["d"]]
+    tied = nets["g"] == nets["d"]
+    gate_xs = [centre(column) for column in plan["tie" if tied else "g"]]
+    middles = [(left + right) // 2 for left, right in drains]
+    for x in middles:
+        canvas.stack(x, y, "m1", "m2", trans)
+    reach = middles + xs + (gate_xs if tied else [])
+    canvas.box("m2", min(reach) - HALF, y - HALF, max(reach) + HALF, y + HALF, trans)
+    for x in xs:
+        canvas.box("m2", x - HALF, y - REACH, x + HALF, y + HALF, trans)
+        canvas.stack(x, y, "m2", layer, trans, below=REACH)
+        wired(nets["d"], x, y)
+
+    # gate strap, beyond the inner or the outer end of the fingers
+    if slot.outer_gate:
+        y, strap, pad = -1020, (-1240, -800), (-1020 - REACH, -1020 + HALF)
+        for left, right in gates:
+            canvas.box("poly", left, -1000, right, -180, trans)
+    else:
+        y, strap, pad = finger + 340, (finger + 100, finger + 540), (finger + 340 - HALF, finger + 340 + REACH)
+    canvas.box("poly", min([gates[0][0]] + [x - 150 for x in gate_xs]), strap[0],
+               max([gates[-1][1]] + [x + 150 for x in gate_xs]), strap[1], trans)
+    for x in gate_xs:
+        canvas.square("cont", x, y, 80, trans)
+        canvas.box("m1", x - HALF, pad[0], x + HALF, pad[1], trans)
+        if tied:
+            canvas.stack(x, y, "m1", "m2", trans, above=REACH)
+            canvas.box("m2", x - HALF, finger - 195 - HALF, x + HALF, y + REACH, trans)
+        else:
+            canvas.stack(x, y, "m1", layer, trans, below=y - pad[0], above=pad[1] - y)
+            wired(nets["g"], x, y)
+    return terminals
+
+
+def line_up(slots, start):
+    column = start
+    for slot in slots:
+        slot.col = column
+        column += slot.count
+    return column
+
+
+def mirrored(right, parts, canvas):
+    """The p side: twins of the right-hand slots, mirrored about the axis."""
+    left = []
+    for slot in right:
+        twin = Slot(PARTNERS.get(slot.name, "gap"), slot.count)
+        if slot.kind:
+            name = PARTNERS.get(slot.name, slot.name)
+            twin = mos_slot(canvas, parts[name], fingers=slot.fingers)
+            twin.count, twin.plan, twin.outer_gate = slot.count, slot.plan, slot.outer_gate
+        twin.mirror, twin.trunk = not slot.mirror, slot.trunk
+        twin.col = -slot.col - slot.count
+        left.append(twin)
+    return left
+
+
+def align_trunk(slots, start, blocked):
+    """Line up slots from start, shifted so that the first one's gate column is free in the row it crosses."""
+    gate = start + slots[0].count - 1
+    while blocked & {gate - 1, gate, gate + 1}:
+        gate += 1
+    spacer = gate - (start + slots[0].count - 1)
+    lined = ([Slot("gap", spacer)] if spacer else []) + slots
+    line_up(lined, start)
+    return lined
+
+
+def wired_columns(slots):
+    return {slot.col + column for slot in slots if slot.kind for key, columns in slot.plan.items() if key != "tie"
+            for column in columns}
+
+
+def plan_rows(canvas, parts):
+    rows = {name: Row(name, kind, facing, ()) for name, (kind, facing) in ROWS.items()}
+
+    # common-centroid input pair, one finger per slot
+    # gates and sources face the bias channel, so only the drains reach the preamp channel
+    pair = {"A": parts["XM1"], "B": parts["XM2"], "D": parts["XM1"]}
+    order = centroid_pattern(int(parts["XM1"].size.get("ng", "1")))
+    middle = len(order) // 2
+    slots = []
+    for place, letter in enumerate(order):
+        dummy = {"d": "vss", "g": "vss", "s": "vss", "b": "vss"} if letter == "D" else None
+        slot = mos_slot(canvas, pair[letter], mirror=place > middle, fingers=1, nets=dummy, margin=370)
+        slot.name, slot.outer_gate = (f"dummy{place}", False) if dummy else (pair[letter].name, True)
+        if not dummy:
+            slot.plan = {"s": [0], "d": [0], "g": [slot.count - 1]}
+        slots.append(slot)
+    line_up(slots, -sum(slot.count for slot in slots) // 2)
+    tail, bias = mos_slot(canvas, parts["XMt"]), mos_slot(canvas, parts["XMb"])
+    tail.col, bias.col = slots[0].col - tail.count, slots[-1].col + slots[-1].count
+    rows["input"].slots = [tail] + slots + [bias]
+
+    # preamp load: cross-coupled pair next to the axis, diode loads, supply switch halves at the ends
+    switch = parts["XMs"]
+    halves = int(switch.size.get("ng", "1")) // 2
+    if halves * 2 != int(switch.size.get("ng", "1")):
+        raise ValueError("the supply switch is drawn in two halves, so its finger count must be even")
+    load = [mos_slot(canvas, parts["XMx2"]), mos_slot(canvas, parts["XMd2"]), mos_slot(canvas, switch, fingers=halves)]
+    line_up(load, 1)
+    rows["load"].slots = mirrored(load, parts, canvas) + load
+
+    # second latch around its enable
+    # the input devices take their gates straight from the preamp channel, on a column that the load row leaves free
+    enable = mos_slot(canvas, parts["XMt2a"], centre=True)
+    enable.col = -enable.count // 2
+    latch = [mos_slot(canvas, parts["XMin"]), mos_slot(canvas, parts["XMcn"])]
+    latch[0].trunk = "preamp"
+    latch = align_trunk(latch, enable.col + enable.count, wired_columns(load))
+    rows["latch"].slots = mirrored(latch, parts, canvas) + [enable] + latch
+
+    # latch pull-downs and resets, clear of the shield's tie on the axis
+    reset = [mos_slot(canvas, parts[name]) for name in ("XMnn", "XMrn", "XMran")]
+    line_up(reset, 1)
+    rows["reset"].slots = mirrored(reset, parts, canvas) + reset
+
+    # sr latch, write gates from the latch channel
+    sr = [mos_slot(canvas, parts[name]) for name in ("XMwn", "XMwne", "XMhn2", "XMnn2")]
+    sr[0].trunk = "latch"
+    sr = align_trunk(sr, 1, wired_columns(reset))
+    rows["sr"].slots = mirrored(sr, parts, canvas) + sr
+
+    # sr pull-ups, output buffers and capacitor columns
+    hold = [mos_slot(canvas, parts[name]) for name in ("XMhp2", "XMnp2")] + [Slot("XCqn", 3)]
+    line_up(hold, 1)
+    rows["hold"].slots = mirrored(hold, parts, canvas) + hold
+    return rows
+
+
+def draw(netlist, gds, png=None):
+    ports, parts = read_netlist(netlist)
+    canvas = Canvas()
+    rows = plan_rows(canvas, parts)
+
+    # heights, from the bottom of the stack
+    tracks, rails, cursor = {}, [], 0
+    for index, (kind, name) in enumerate(STACK):
+        if kind == "rail":
+            rails.append((name, cursor, index))
+            cursor += RAIL
+        elif kind == "channel":
+            tracks[name] = {}
+            for number, net in enumerate(CHANNELS[name]):
+                if net:
+                    tracks[name].setdefault(net, []).append(cursor + MARGIN + HALF + number * GRID)
+            cursor += 2 * MARGIN + (len(CHANNELS[name]) - 1) * GRID + WIRE
+        else:
+            row = rows[name]
+            row.channels = tuple(STACK[step][1] for step in (index - 1, index + 1) if STACK[step][0] == "channel")
+            if row.facing == 1:
+                after_rail = STACK[index - 1][0] == "rail"
+                row.outer = cursor + RAIL_GAP if after_rail else cursor - row.outer_reach()
+                cursor = row.inner_edge() + (0 if STACK[index + 1][0] == "channel" else MARGIN)
+            else:
+                row.outer = cursor + row.height() + INNER
+                cursor = row.outer + (RAIL_GAP if STACK[index + 1][0] == "rail" else -row.outer_reach())
+    for name, row in rows.items():
+        index = next(step for step, entry in enumerate(STACK) if entry == ("row", name))
+        if row.facing == 1:
+            row.rail = max(low + RAIL for _, low, step in rails if step < index)
+        else:
+            row.rail = min(low for _, low, step in rails if step > index)
+
+    # devices, each terminal routed to a bus, a trunk or the nearest channel that holds its net
+    wiring, buses = [], {}
+    for row in rows.values():
+        for slot in row.slots:
+            if not slot.kind:
+                continue
+            for terminal in draw_mos(canvas, row, slot):
+                if terminal.net in BUSES.get(row.name, {}):
+                    metal, height = BUSES[row.name][terminal.net]
+                    y = row.outer + row.facing * height
+                    buses.setdefault((row.name, terminal.net), []).append(terminal.x)
+                    if terminal.y != y:
+                        canvas.box(terminal.layer, terminal.x - HALF, min(y, terminal.y) - HALF,
+                                   terminal.x + HALF, max(y, terminal.y) + HALF)
+                        low, high = sorted((metal, terminal.layer), key=METALS.index)
+                        canvas.stack(terminal.x, y, low, high, above=REACH)
+                    continue
+                if slot.trunk and terminal.net == slot.nets["g"]:
+                    canvas.stack(terminal.x, terminal.y, "m3", "m5", above=REACH)
+                    terminal.layer, terminal.channel = "m5", slot.trunk
+                else:
+                    near = [name for name in row.channels if terminal.net in tracks[name]]
+                    if not near:
+                        raise ValueError(f"{slot.name}: net {terminal.net} has no track beside the {row.name} row")
+                    terminal.channel = min(near, key=lambda name: min(abs(y - terminal.y)
+                                                                      for y in tracks[name][terminal.net]))
+                wiring.append(terminal)
+
+    # extent
+    caps = {slot.name: (slot.col + slot.count // 2) * GRID + GRID // 2
+            for slot in rows["hold"].slots if slot.name in parts and parts[slot.name].model == "cap_cmim"}
+    reach = max(nanometres(parts[name].size["w"]) // 2 + 600 for name in caps)
+    starts = [slot.col * GRID for row in rows.values() for slot in row.slots]
+    starts += [x - reach for x in caps.values()]
+    ends = [(slot.col + slot.count) * GRID for row in rows.values() for slot in row.slots]
+    ends += [x + reach for x in caps.values()]
+    left, right = min(starts) - 2 * GRID, max(ends) + 2 * GRID
+
+    # substrate and n-well tie rails
+    for net, low, _ in rails:
+        tap = "ptap1" if net == "vss" else "ntap1"
+        canvas.place(canvas.pcell(tap, w=f"{(right - left) / 1000:g}u", l=f"{RAIL / 1000:g}u"), db.Trans(left, low))
+        canvas.box("m1", left, low, right, low + RAIL)
+        canvas.label("m1", net, left + GRID, low + RAIL // 2)
+    for row in rows.values():
+        if row.kind == "pmos":
+            far = row.rail + RAIL + 400 if row.facing == -1 else row.rail - RAIL - 400
+            canvas.box("nwell", left - 400, row.inner_edge() + row.facing * 400, right + 400, far)
+
+    # hold capacitors above the top rail, top plates brought down to their tracks, bottom plates joined
+    top = max(low for _, low, _ in rails) + RAIL
+    base = top + 600
+    for name, x in caps.items():
+        part = parts[name]
+        width, length = nanometres(part.size["w"]), nanometres(part.size["l"])
+        top_net, bottom_net = part.nets
+        if bottom_net != "vss":
+            raise ValueError(f"{name}: the bottom plate is drawn on vss only")
+        cap = canvas.pcell("cmim", w=f"{width / 1000:g}u", l=f"{length / 1000:g}u")
+        canvas.place(cap, db.Trans(x - width // 2, base))
+        y = min(tracks["sr"][top_net])
+        canvas.box("tm1", x - 820, y - 630, x + 820, base + 980)
+        canvas.square("topvia1", x, y, 210)
+        canvas.square("m5", x, y, 310)
+        wiring.append(Terminal(top_net, x, y, "m5", "sr"))
+    canvas.box("m5", left, base - 600, right, base - 100)
+
+    # vss rails joined at the left edge, vdd rails at the right
+    for x, net, end in ((left, "vss", base - 350), (right - GRID, "vdd", None)):
+        lows = [low for name, low, _ in rails if name == net]
+        canvas.box("m2", x, min(lows) + 100, x + GRID, (end or max(lows) + RAIL - 100) + (HALF if end else 0))
+        for low in lows:
+            canvas.stack(x + GRID // 2, low + RAIL // 2, "m1", "m2")
+        if end:
+            canvas.stack(x + GRID // 2, end, "m2", "m5", below=REACH)
+
+    # shield track in the latch channel, tied to the rail above the reset row
+    for name, found in tracks.items():
+        if "vss" in found:
+            row = next(row for row in rows.values() if name in row.channels and row.facing == -1)
+            y = row.rail + RAIL // 2
+            canvas.stack(0, y, "m1", "m5", above=REACH)
+            wiring.append(Terminal("vss", 0, y, "m5", name))
+
+    # buses along the outer side of rows
+    for (name, net), xs in buses.items():
+        metal, height = BUSES[name][net]
+        y = rows[name].outer + rows[name].facing * height
+        canvas.box(metal, min(xs) - HALF, y - HALF, max(xs) + HALF, y + HALF)
+        canvas.label(metal, net, min(xs), y)
+
+    # channel tracks, and the vertical wires that drop onto them
+    for name, found in tracks.items():
+        for net, ys in found.items():
+            xs = [terminal.x for terminal in wiring if terminal.channel == name and terminal.net == net]
+            if not xs and net not in ports:
+                raise ValueError(f"net {net} has no connection in the {name} channel")
+            low = min(xs) if xs else left + 2 * GRID
+            high = max(max(xs) if xs else low, low + 1500)
+            for y in ys:
+                canvas.box("m4", low - HALF, y - HALF, high + HALF, y + HALF)
+                if net not in SUPPLIES:
+                    canvas.label("m4", net, low, y)
+    for terminal in wiring:
+        ys = tracks[terminal.channel][terminal.net]
+        span = ys + [terminal.y]
+        canvas.box(terminal.layer, terminal.x - HALF, min(span) - HALF, terminal.x + HALF, max(span) + HALF)
+        via = "via3" if terminal.layer == "m3" else "via4"
+        for y in ys:
+            canvas.square(via, terminal.x, y, VIA // 2)
+
+    # every net of the netlist is drawn
+    drawn = {net for found in tracks.values() for net in found} | {net for _, net in buses} | SUPPLIES
+    wanted = {net for part in parts.values() for net in part.nets} | set(ports)
+    if wanted - drawn:
+        raise ValueError(f"nets without a track: {sorted(wanted - drawn)}")
+
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(gds))
+    box = canvas.cell.bbox()
+    width, height = box.width() / 1000, box.height() / 1000
+    print(f"{CELL}: {width:.2f} um x {height:.2f} um = {width * height:.0f} um2")
+    if png:
+        picture(canvas, png)
+
+
+def picture(canvas, path):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.active_cellview_index = view.show_layout(canvas.layout, False)
+    view.load_layer_props(str(kit() / "tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    box = canvas.cell.bbox()
+    view.save_image(str(path), 400, round(400 * box.height() / box.width()))
+
+
+def kit():
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
+
+
+def load_pcells():
+    base = kit() / "python"
+    sys.path[:0] = [str(base), str(base / "pycell4klayout-api/source/python")]
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the comparator core.")
+    parser.add_argument("gds", nargs="?", default=str(ROOT / "build/layout/comparator_core.gds"))
+    parser.add_argument("--netlist", default=str(ROOT / "ip/comparator_core.spice"))
+    parser.add_argument("--png", help="also write a picture of the layout")
+    arguments = parser.parse_args()
+    load_pcells()
+    draw(arguments.netlist, arguments.gds, arguments.png)
+
+
+if __name__ == "__main__":
+    main()
