@@ -35,18 +35,19 @@ INNER = 700
 OUTER_GATE = -1520
 MARGIN = 300
 
-# channel tracks from the bottom, with None for an empty pitch
+# channel tracks from the bottom, with None for an empty pitch and a tuple for nets that share a track side by side
 CHANNELS = {
-    "bias": ["phi1", "icmp", "inp", "tail", "inn", "icmp"],
+    "bias": ["phi1", "icmp", "inn", None, "inp", None, None, "tail"],
     "preamp": ["sp", None, None, "sn"],
-    "latch": ["phi2b", "ap", "lp", "vss", "ln", "an", "phi2b"],
-    "sr": ["outp", "qp", "wp", "phi2", "wn", "qn", "outn"],
+    "bridge": [("ap", "an"), None, "t2"],
+    "latch": ["lp", ("ap", "an"), "ln"],
+    "clock": ["phi2b", "phi2", ("wp", "wn")],
+    "sr": ["outp", "qp", None, "qn", "outn"],
 }
 
 # nets that stay inside a row on a bar at its outer side, with layer and height
 BUSES = {
-    "load": {"vsw": ("m3", -420), "phi1b": ("m4", -1290)},
-    "latch": {"t2": ("m3", -420)},
+    "load": {"vsw": ("m2", -420), "phi1b": ("m4", -1290)},
 }
 
 # transistor rows, with kind and direction from the outer edge (1 up, -1 down)
@@ -55,8 +56,8 @@ ROWS = {"input": ("nmos", 1), "load": ("pmos", -1), "latch": ("pmos", 1), "reset
 
 # from the bottom
 STACK = [("rail", "vss"), ("channel", "bias"), ("row", "input"), ("channel", "preamp"), ("row", "load"),
-         ("rail", "vdd"), ("row", "latch"), ("channel", "latch"), ("row", "reset"), ("rail", "vss"),
-         ("row", "sr"), ("channel", "sr"), ("row", "hold"), ("rail", "vdd")]
+         ("rail", "vdd"), ("channel", "bridge"), ("row", "latch"), ("channel", "latch"), ("row", "reset"),
+         ("channel", "clock"), ("rail", "vss"), ("row", "sr"), ("channel", "sr"), ("row", "hold"), ("rail", "vdd")]
 
 # n-side devices, drawn right of the axis, and their p-side twins, drawn mirrored on the left
 PARTNERS = {
@@ -80,7 +81,7 @@ class Terminal:
     x: int
     y: int
     layer: str
-    channel: str = ""
+    channels: list = field(default_factory=list)
 
 
 @dataclass
@@ -96,7 +97,8 @@ class Slot:
     nets: dict = field(default_factory=dict)
     plan: dict = field(default_factory=dict)
     outer_gate: bool = False
-    trunk: str = ""
+    outer_drain: bool = False
+    trunks: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -109,15 +111,15 @@ class Row:
     outer: int = 0
     rail: int = 0
 
-    @property
-    def layer(self):
-        return "m3" if self.facing == 1 else "m5"
-
     def height(self):
         return max((slot.width // slot.fingers for slot in self.slots if slot.kind), default=0)
 
     def inner_edge(self):
-        return self.outer + self.facing * (self.height() + INNER)
+        return self.outer + self.facing * (self.height() + self.inner())
+
+    def inner(self):
+        gates = any(key in slot.plan and not slot.outer_gate for slot in self.slots for key in ("g", "tie"))
+        return INNER if gates else 0
 
     def outer_reach(self):
         return OUTER_GATE if any(slot.outer_gate for slot in self.slots) else SOURCE_BAR[0]
@@ -240,7 +242,7 @@ def mos_cell(canvas, kind, width, length, fingers):
     return cell, active, strips, gates
 
 
-def mos_slot(canvas, part, mirror=False, centre=False, fingers=None, nets=None, margin=None):
+def mos_slot(canvas, part, mirror=False, centre=False, fingers=None, nets=None, margin=None, plan=None, columns=0):
     kind = "nmos" if part.model.endswith("nmos") else "pmos"
     width, length = nanometres(part.size["w"]), nanometres(part.size["l"])
     total = int(part.size.get("ng", "1"))
@@ -251,10 +253,15 @@ def mos_slot(canvas, part, mirror=False, centre=False, fingers=None, nets=None, 
     wired = [key for key in "sdg" if nets[key] != supply and not (key == "g" and nets["g"] == nets["d"])]
     _, active, _, _ = mos_cell(canvas, kind, width, length, fingers)
     margin = margin or (700 if kind == "pmos" else 600)
-    count = max(len(wired) + 1, math.ceil((active.width() + margin) / GRID))
+    count = math.ceil((active.width() + margin) / GRID)
+    if plan:
+        count = max(count, columns or max(column + 1 for places in plan.values() for column in places))
+        count += count % 2 if centre else 0
+        return Slot(part.name, count, 0, mirror, kind, width, length, fingers, nets, plan)
+    count = max(len(wired) + 1, count)
     if centre:
         count += count % 2
-        plan = {"d": [count // 2 - 1, count // 2], "g": [0, count - 1], "s": [1, count - 2]}
+        plan = {"d": [1, count - 2], "g": [count // 2 - 1, count // 2], "s": [0, count - 1]}
     else:
         spread = {3: [0, count // 2, count - 1], 2: [0, count - 1], 1: [count // 2], 0: []}[len(wired)]
         plan = {key: [column] for key, column in zip(wired, spread)}
@@ -273,7 +280,7 @@ def draw_mos(canvas, row, slot):
     trans = orientation(slot.mirror, row.facing, origin, outer)
     shift = (slot.count * GRID - active.width()) // 20 * 10
     canvas.place(cell, trans * db.Trans(shift, 0))
-    nets, plan, layer = slot.nets, slot.plan, row.layer
+    nets, plan, layer = slot.nets, slot.plan, "m3"
     supply = "vss" if slot.kind == "nmos" else "vdd"
     sources = [(shift + left, shift + right) for left, right in strips[0::2]]
     drains = [(shift + left, shift + right) for left, right in strips[1::2]]
@@ -316,7 +323,7 @@ def draw_mos(canvas, row, slot):
             wired(nets["s"], x, (low + high) // 2)
 
     # drains onto a metal2 bar
-    y = finger - 195
+    y = 195 if slot.outer_drain else finger - 195
     xs = [centre(column) for column in plan["d"]]
     tied = nets["g"] == nets["d"]
     gate_xs = [centre(column) for column in plan["tie" if tied else "g"]]
@@ -368,26 +375,10 @@ def mirrored(right, parts, canvas):
             name = PARTNERS.get(slot.name, slot.name)
             twin = mos_slot(canvas, parts[name], fingers=slot.fingers)
             twin.count, twin.plan, twin.outer_gate = slot.count, slot.plan, slot.outer_gate
-        twin.mirror, twin.trunk = not slot.mirror, slot.trunk
+        twin.mirror, twin.trunks, twin.outer_drain = not slot.mirror, slot.trunks, slot.outer_drain
         twin.col = -slot.col - slot.count
         left.append(twin)
     return left
-
-
-def align_trunk(slots, start, blocked):
-    """Line up slots from start, shifted so that the first one's gate column is free in the row it crosses."""
-    gate = start + slots[0].count - 1
-    while blocked & {gate - 1, gate, gate + 1}:
-        gate += 1
-    spacer = gate - (start + slots[0].count - 1)
-    lined = ([Slot("gap", spacer)] if spacer else []) + slots
-    line_up(lined, start)
-    return lined
-
-
-def wired_columns(slots):
-    return {slot.col + column for slot in slots if slot.kind for key, columns in slot.plan.items() if key != "tie"
-            for column in columns}
 
 
 def plan_rows(canvas, parts):
@@ -401,43 +392,71 @@ def plan_rows(canvas, parts):
     slots = []
     for place, letter in enumerate(order):
         dummy = {"d": "vss", "g": "vss", "s": "vss", "b": "vss"} if letter == "D" else None
-        slot = mos_slot(canvas, pair[letter], mirror=place > middle, fingers=1, nets=dummy, margin=370)
+        slot = mos_slot(canvas, pair[letter], fingers=1, nets=dummy, margin=370,
+                        plan=None if dummy else {"s": [0], "g": [2], "d": [2]}, columns=3)
         slot.name, slot.outer_gate = (f"dummy{place}", False) if dummy else (pair[letter].name, True)
-        if not dummy:
-            slot.plan = {"s": [0], "d": [0], "g": [slot.count - 1]}
         slots.append(slot)
-    line_up(slots, -sum(slot.count for slot in slots) // 2)
-    tail, bias = mos_slot(canvas, parts["XMt"]), mos_slot(canvas, parts["XMb"])
+
+    # drains face a finger of the same device and share its column, or else face a dummy
+    for place, slot in enumerate(slots[1:-1], 1):
+        if slot.name.startswith("dummy"):
+            continue
+        left, right = slots[place - 1].name, slots[place + 1].name
+        twin = slot.name in (left, right)
+        slot.mirror = left == slot.name if twin else left.startswith("dummy")
+        slot.plan["d"] = [3 if twin and (place < middle) != slot.mirror else 2]
+
+    # end dummies a column further off, clear of the drain beside them
+    slots[0].count += 2
+    slots[-1].count += 2
+    total = sum(slot.count for slot in slots)
+    if total % 2:
+        slots[middle].count += 1
+        total += 1
+    line_up(slots, -total // 2)
+
+    # tail device mirrored, so that its drain column comes next to the pair
+    tail, bias = mos_slot(canvas, parts["XMt"], mirror=True), mos_slot(canvas, parts["XMb"])
+    tail.outer_gate = bias.outer_gate = True
     tail.col, bias.col = slots[0].col - tail.count, slots[-1].col + slots[-1].count
     rows["input"].slots = [tail] + slots + [bias]
 
-    # preamp load: cross-coupled pair next to the axis, diode loads, supply switch halves at the ends
+    # preamp load with the second latch inputs, supply switch halves at the ends
+    # the gap on the axis keeps every sp and sn column clear of the input pair's drain columns
     switch = parts["XMs"]
     halves = int(switch.size.get("ng", "1")) // 2
     if halves * 2 != int(switch.size.get("ng", "1")):
         raise ValueError("the supply switch is drawn in two halves, so its finger count must be even")
-    load = [mos_slot(canvas, parts["XMx2"]), mos_slot(canvas, parts["XMd2"]), mos_slot(canvas, switch, fingers=halves)]
-    line_up(load, 1)
+    load = [Slot("gap", 1), mos_slot(canvas, parts["XMx2"]),
+            mos_slot(canvas, parts["XMin"], plan={"s": [0], "d": [2], "g": [3]}),
+            mos_slot(canvas, parts["XMd2"], plan={"d": [2], "tie": [1], "s": [3]}),
+            mos_slot(canvas, switch, fingers=halves, plan={"d": [0], "g": [5]})]
+    load[2].outer_drain = load[4].outer_drain = True
+    line_up(load, 0)
     rows["load"].slots = mirrored(load, parts, canvas) + load
 
-    # second latch around its enable
-    # the input devices take their gates straight from the preamp channel, on a column that the load row leaves free
+    # second latch around its enable, joined across the rail to the inputs in the load row
     enable = mos_slot(canvas, parts["XMt2a"], centre=True)
-    enable.col = -enable.count // 2
-    latch = [mos_slot(canvas, parts["XMin"]), mos_slot(canvas, parts["XMcn"])]
-    latch[0].trunk = "preamp"
-    latch = align_trunk(latch, enable.col + enable.count, wired_columns(load))
+    enable.col, enable.outer_drain, enable.trunks = -enable.count // 2, True, {"g": "clock"}
+    latch = [mos_slot(canvas, parts["XMcn"], plan={"d": [2], "g": [0], "s": [4]})]
+    line_up(latch, enable.col + enable.count)
     rows["latch"].slots = mirrored(latch, parts, canvas) + [enable] + latch
 
-    # latch pull-downs and resets, clear of the shield's tie on the axis
-    reset = [mos_slot(canvas, parts[name]) for name in ("XMnn", "XMrn", "XMran")]
-    line_up(reset, 1)
+    # write device, pull-down and resets, in line with the latch columns above them
+    # the reset shares the pull-down's drain column, the write device sends its drain up to the sr channel
+    reset = [mos_slot(canvas, parts["XMwn"], plan={"s": [0], "g": [1], "d": [2]}),
+             mos_slot(canvas, parts["XMnn"], plan={"g": [0], "d": [2]}),
+             mos_slot(canvas, parts["XMrn"], plan={"d": [-1], "g": [2]}, columns=3),
+             mos_slot(canvas, parts["XMran"], plan={"d": [0], "g": [2]}),
+             mos_slot(canvas, parts["XMwne"], plan={"d": [0], "g": [4]}, columns=5)]
+    reset[0].outer_drain, reset[0].trunks = True, {"d": "sr"}
+    reset[2].outer_gate = reset[3].outer_gate = reset[4].outer_gate = reset[4].outer_drain = True
+    line_up(reset, 0)
     rows["reset"].slots = mirrored(reset, parts, canvas) + reset
 
-    # sr latch, write gates from the latch channel
-    sr = [mos_slot(canvas, parts[name]) for name in ("XMwn", "XMwne", "XMhn2", "XMnn2")]
-    sr[0].trunk = "latch"
-    sr = align_trunk(sr, 1, wired_columns(reset))
+    # sr hold devices and output buffers
+    sr = [mos_slot(canvas, parts[name]) for name in ("XMhn2", "XMnn2")]
+    line_up(sr, 0)
     rows["sr"].slots = mirrored(sr, parts, canvas) + sr
 
     # sr pull-ups, output buffers and capacitor columns
@@ -445,6 +464,18 @@ def plan_rows(canvas, parts):
     line_up(hold, 1)
     rows["hold"].slots = mirrored(hold, parts, canvas) + hold
     return rows
+
+
+def neighbours(index):
+    """Channels on either side of a row, looking past a rail."""
+    found = []
+    for step in (-1, 1):
+        place = index + step
+        if 0 <= place < len(STACK) and STACK[place][0] == "rail":
+            place += step
+        if 0 <= place < len(STACK) and STACK[place][0] == "channel":
+            found.append(STACK[place][1])
+    return tuple(found)
 
 
 def draw(netlist, gds, png=None):
@@ -460,20 +491,21 @@ def draw(netlist, gds, png=None):
             cursor += RAIL
         elif kind == "channel":
             tracks[name] = {}
-            for number, net in enumerate(CHANNELS[name]):
-                if net:
+            for number, nets in enumerate(CHANNELS[name]):
+                for net in nets if isinstance(nets, tuple) else [nets] if nets else []:
                     tracks[name].setdefault(net, []).append(cursor + MARGIN + HALF + number * GRID)
             cursor += 2 * MARGIN + (len(CHANNELS[name]) - 1) * GRID + WIRE
         else:
             row = rows[name]
-            row.channels = tuple(STACK[step][1] for step in (index - 1, index + 1) if STACK[step][0] == "channel")
+            row.channels = neighbours(index)
             if row.facing == 1:
                 after_rail = STACK[index - 1][0] == "rail"
-                row.outer = cursor + RAIL_GAP if after_rail else cursor - row.outer_reach()
+                row.outer = cursor - row.outer_reach() + (RAIL_GAP + SOURCE_BAR[0] if after_rail else 0)
                 cursor = row.inner_edge() + (0 if STACK[index + 1][0] == "channel" else MARGIN)
             else:
-                row.outer = cursor + row.height() + INNER
-                cursor = row.outer + (RAIL_GAP if STACK[index + 1][0] == "rail" else -row.outer_reach())
+                row.outer = cursor + row.height() + row.inner()
+                before_rail = STACK[index + 1][0] == "rail"
+                cursor = row.outer - row.outer_reach() + (RAIL_GAP + SOURCE_BAR[0] if before_rail else 0)
     for name, row in rows.items():
         index = next(step for step, entry in enumerate(STACK) if entry == ("row", name))
         if row.facing == 1:
@@ -481,7 +513,7 @@ def draw(netlist, gds, png=None):
         else:
             row.rail = min(low for _, low, step in rails if step > index)
 
-    # devices, each terminal routed to a bus, a trunk or the nearest channel that holds its net
+    # devices, each terminal routed to a bus, a trunk or every channel beside its row that holds its net
     wiring, buses = [], {}
     for row in rows.values():
         for slot in row.slots:
@@ -498,16 +530,29 @@ def draw(netlist, gds, png=None):
                         low, high = sorted((metal, terminal.layer), key=METALS.index)
                         canvas.stack(terminal.x, y, low, high, above=REACH)
                     continue
-                if slot.trunk and terminal.net == slot.nets["g"]:
+                trunk = {slot.nets[key]: name for key, name in slot.trunks.items()}.get(terminal.net)
+                if trunk:
                     canvas.stack(terminal.x, terminal.y, "m3", "m5", above=REACH)
-                    terminal.layer, terminal.channel = "m5", slot.trunk
+                    terminal.layer, terminal.channels = "m5", [trunk]
                 else:
-                    near = [name for name in row.channels if terminal.net in tracks[name]]
-                    if not near:
+                    terminal.channels = [name for name in row.channels if terminal.net in tracks[name]]
+                    if not terminal.channels:
                         raise ValueError(f"{slot.name}: net {terminal.net} has no track beside the {row.name} row")
-                    terminal.channel = min(near, key=lambda name: min(abs(y - terminal.y)
-                                                                      for y in tracks[name][terminal.net]))
                 wiring.append(terminal)
+
+    # a vertical that would run into another net's on metal3 goes up to metal5
+    def vertical(terminal):
+        ys = [y for name in terminal.channels for y in tracks[name][terminal.net]] + [terminal.y]
+        return min(ys) - HALF, max(ys) + HALF
+
+    for index, terminal in enumerate(wiring):
+        low, high = vertical(terminal)
+        for other in wiring[:index]:
+            if terminal.layer == other.layer == "m3" and terminal.net != other.net \
+                    and abs(terminal.x - other.x) < GRID and low < vertical(other)[1] and vertical(other)[0] < high:
+                canvas.stack(terminal.x, terminal.y, "m3", "m5", above=REACH)
+                terminal.layer = "m5"
+                break
 
     # extent
     caps = {slot.name: (slot.col + slot.count // 2) * GRID + GRID // 2
@@ -545,7 +590,7 @@ def draw(netlist, gds, png=None):
         canvas.box("tm1", x - 820, y - 630, x + 820, base + 980)
         canvas.square("topvia1", x, y, 210)
         canvas.square("m5", x, y, 310)
-        wiring.append(Terminal(top_net, x, y, "m5", "sr"))
+        wiring.append(Terminal(top_net, x, y, "m5", ["sr"]))
     canvas.box("m5", left, base - 600, right, base - 100)
 
     # vss rails joined at the left edge, vdd rails at the right
@@ -557,14 +602,6 @@ def draw(netlist, gds, png=None):
         if end:
             canvas.stack(x + GRID // 2, end, "m2", "m5", below=REACH)
 
-    # shield track in the latch channel, tied to the rail above the reset row
-    for name, found in tracks.items():
-        if "vss" in found:
-            row = next(row for row in rows.values() if name in row.channels and row.facing == -1)
-            y = row.rail + RAIL // 2
-            canvas.stack(0, y, "m1", "m5", above=REACH)
-            wiring.append(Terminal("vss", 0, y, "m5", name))
-
     # buses along the outer side of rows
     for (name, net), xs in buses.items():
         metal, height = BUSES[name][net]
@@ -575,7 +612,7 @@ def draw(netlist, gds, png=None):
     # channel tracks, and the vertical wires that drop onto them
     for name, found in tracks.items():
         for net, ys in found.items():
-            xs = [terminal.x for terminal in wiring if terminal.channel == name and terminal.net == net]
+            xs = [terminal.x for terminal in wiring if name in terminal.channels and terminal.net == net]
             if not xs and net not in ports:
                 raise ValueError(f"net {net} has no connection in the {name} channel")
             low = min(xs) if xs else left + 2 * GRID
@@ -585,7 +622,7 @@ def draw(netlist, gds, png=None):
                 if net not in SUPPLIES:
                     canvas.label("m4", net, low, y)
     for terminal in wiring:
-        ys = tracks[terminal.channel][terminal.net]
+        ys = [y for name in terminal.channels for y in tracks[name][terminal.net]]
         span = ys + [terminal.y]
         canvas.box(terminal.layer, terminal.x - HALF, min(span) - HALF, terminal.x + HALF, max(span) + HALF)
         via = "via3" if terminal.layer == "m3" else "via4"
