@@ -12,9 +12,9 @@ vcmsource vcms 0 0.75
 rcm vcms vcm 200
 vtopsense vcm topswitchp 0
 
-* differential full-scale step at 20 ns, then held for the conversion
-vinpsource inps 0 dc 0.45 ac 0.5 pwl(0 0.45 20n 0.45 20.1n 0.9)
-vinnsource inns 0 dc 0.45 ac -0.5 pwl(0 0.45 20n 0.45 20.1n 0)
+* full-scale reversal at 20 ns, then held for the conversion
+vinpsource inps 0 dc 0.45 ac 0.5 pwl(0 0 20n 0 20.1n 0.9)
+vinnsource inns 0 dc 0.45 ac -0.5 pwl(0 0.9 20n 0.9 20.1n 0)
 rinp inps inp 200
 rinn inns inn 200
 
@@ -66,7 +66,7 @@ xdsp8 vdd 0 d8 sampbot vref botp8 dac_switch k=256
 xdsp9 vdd 0 d9 sampbot vref botp9 dac_switch k=512
 xdsp10 vdd 0 low sampbot vref botp10 dac_switch k=1
 xdacp vdd 0 topp botp0 botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8 botp9 botp10 cdac
-xtopp vdd 0 topswitchp topp samptop samptopb sample_switch k=16
+xtopp vdd 0 topp topswitchp samptop samptopb sample_switch k=4 lp=0.5u
 
 * n side
 xswn0 vdd 0 inn botn0 sampbot sampbotb sample_switch k=1
@@ -92,7 +92,7 @@ xdsn8 vdd 0 d8b sampbot vref botn8 dac_switch k=256
 xdsn9 vdd 0 d9b sampbot vref botn9 dac_switch k=512
 xdsn10 vdd 0 low sampbot vref botn10 dac_switch k=1
 xdacn vdd 0 topn botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 botn10 cdac
-xtopn vdd 0 vcm topn samptop samptopb sample_switch k=16
+xtopn vdd 0 topn vcm samptop samptopb sample_switch k=4 lp=0.5u
 
 * msb gate alone for ron, 1 mV across it
 xron vdd 0 rona ronb vdd 0 sample_switch k=512
@@ -112,8 +112,17 @@ let before_open = open_at - 5n
 let before_second = second_at - 2n
 let before_end = 455n
 
+* attenuation of the p side from the first trial, top against the weighted bottom plates
 let average = (v(botp0) + v(botp10) + 2*v(botp1) + 4*v(botp2) + 8*v(botp3) + 16*v(botp4) + 32*v(botp5) + 64*v(botp6) + 128*v(botp7) + 256*v(botp8) + 512*v(botp9))/1024
-let sampled = average - v(topp)
+let float_from = open_at + 0.5n
+meas tran top_floating find v(topp) at=$&float_from
+meas tran average_floating find average at=$&float_from
+meas tran top_trial find v(topp) at=$&before_second
+meas tran average_trial find average at=$&before_second
+let attenuation = (top_trial - top_floating)/(average_trial - average_floating)
+
+* input equivalent of the stored charge, in which a top-plate error counts 1/attenuation times
+let sampled = average - v(topp)/attenuation
 meas tran sampled_final find sampled at=$&before_open
 let sampled_error = abs(sampled - sampled_final)
 meas tran sampled_last when sampled_error=0.44m cross=last from=$&step_at to=$&before_open
@@ -122,17 +131,17 @@ let settle_ns = (sampled_last - step_at)*1e9
 let difference = v(topp) - v(topn)
 meas tran first_final find difference at=$&before_second
 meas tran second_final find difference at=$&before_end
-let first_error = abs(difference - first_final)
-let second_error = abs(difference - second_final)
+let first_error = abs(difference - first_final)/attenuation
+let second_error = abs(difference - second_final)/attenuation
 meas tran first_last when first_error=0.44m cross=last from=$&open_at to=$&before_second
 meas tran second_last when second_error=0.44m cross=last from=$&second_at to=$&before_end
 let first_ns = (first_last - open_at)*1e9
 let second_ns = (second_last - second_at)*1e9
 let dac_settle_ns = first_ns
-if second_ns > first_ns
+if second_ns gt first_ns
   let dac_settle_ns = second_ns
 end
-print settle_ns first_ns second_ns dac_settle_ns
+print attenuation settle_ns first_ns second_ns dac_settle_ns
 
 * ron of the msb gate
 dc vrona 0 0.9 0.025

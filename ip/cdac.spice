@@ -86,4 +86,10 @@ XCw8 bot8 vss cparasitic c=4f
 XCw9 bot9 vss cparasitic c=4f
 XCw10 bot10 vss cparasitic c=4f
 XCwtop top vss cparasitic c=5f
+
+* attenuation, 1.6 pF against the 2.4 pF array (a near 0.58)
+* The first trial then lifts the high plate only to about 1.01 V, 70 mV below a 1.08 V supply. The
+* size is set by the hold at ff and 105 C, where the off top switch and the comparator gate drain
+* the high plate. A 1 pF size keeps the plate inside the rails but loses twice the charge.
+XCatt top vss cap_cmim w=33u l=33u
 .ends cdac
