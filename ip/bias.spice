@@ -18,7 +18,7 @@ XM2a pbias nbias nres vss sg13_lv_nmos w=4u l=4u ng=1
 XM2b pbias nbias nres vss sg13_lv_nmos w=4u l=4u ng=1
 XM2c pbias nbias nres vss sg13_lv_nmos w=4u l=4u ng=1
 XM2d pbias nbias nres vss sg13_lv_nmos w=4u l=4u ng=1
-XR1 nres vss vss rppd w=0.5u l=47u b=0 $ 24 kohm sets 4 uA a branch and icmp = 20 uA at tt
+XR1 nres vss vss rppd w=0.5u l=47u b=0 $ 24 kohm sets 4 uA a branch at tt
 XM3 pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ vsg 0.56 V at ss_cold, so the output stays saturated up to icmp = 0.65 V
 XM4 nbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 
@@ -27,25 +27,38 @@ XMs1 kick pdi vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 $ weak pull-up, 0.3 uA at 
 XMs2 kick nbias vss vss sg13_lv_nmos w=1u l=1u ng=1
 XMs3 pbias kick vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 
+* cold branch
+* xmv2 holds the vgs of xmv1 across two units of xr1. That current rises in the cold, where the
+* constant-gm current falls by 41%, so their sum in pmirror stays within 10% of tt at ss_cold.
+XMv4 vb pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+XMv1 vb va vss vss sg13_lv_nmos w=14u l=2u ng=1 $ near weak inversion, where vgs rises most in the cold
+XMv2 pmirror vb va vss sg13_lv_nmos w=10u l=1u ng=1
+XRv1 va rv vss rppd w=0.5u l=47u b=0
+XRv2 rv vss vss rppd w=0.5u l=47u b=0
+XCv vb vss cap_cmim w=10u l=10u $ dominant pole of the xmv1-xmv2 loop, well below the pole at va
+
 * power-down clamps
 XMc1 pbias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMc2 nbias pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMc3 kick pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMc5 vb pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* comparator reference, five times the core branch
+* comparator reference, 2.5 times the sum of xm6 and the cold branch
 * The outputs have their own diode, whose current is steered to vdd while cmp_en is low, so they go
 * from cut-off straight to saturation. A series switch let them fall into triode, and their channel
 * charge kicked the core at turn-on.
 XM6 steer nbias vss vss sg13_lv_nmos w=4u l=4u ng=1
 XMsa pmirror en steer vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMsb steer en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM7 pmirror pmirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XM7a pmirror pmirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XM7b pmirror pmirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 XMc4 pmirror en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM5a icmp pmirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ repeated units of xm7 for the ratio
+XM5a icmp pmirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ repeated units of xm7a for the ratio
 XM5b icmp pmirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 XM5c icmp pmirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 XM5d icmp pmirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 XM5e icmp pmirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+
 XMoff icmp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * vcm divider, 1:5 in equal units
@@ -65,4 +78,5 @@ XCw3 icmp vss cparasitic c=10f
 XCw4 vcm vss cparasitic c=10f
 XCw5 kick vss cparasitic c=2f
 XCw6 pmirror vss cparasitic c=5f
+XCw7 va vss cparasitic c=3f
 .ends

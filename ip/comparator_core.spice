@@ -1,9 +1,9 @@
 .subckt comparator_core vdd vss inp inn icmp phi1 phi1b phi2 phi2b outp outn
 
-* tail mirror, 4.9:1 from icmp, the most that keeps core and reference within 120 uA at tt.
+* tail mirror, 7.5:1 from icmp, the most that keeps core and reference within 170 uA at tt.
 * l=1u for output resistance at 0.25 V of headroom
-XMb icmp icmp vss vss sg13_lv_nmos w=2.04u l=1u ng=1
-XMt tail icmp vss vss sg13_lv_nmos w=10u l=1u ng=5
+XMb icmp icmp vss vss sg13_lv_nmos w=4u l=1u ng=2
+XMt tail icmp vss vss sg13_lv_nmos w=30u l=1u ng=15
 
 * input pair, 9 um2 each; longer would load the storage nodes past the tau+ budget
 XM1 sp inp tail vss sg13_lv_nmos w=12u l=0.75u ng=3
@@ -56,19 +56,4 @@ XMop outp qn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMon outp qn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMnp2 outn qp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMnn2 outn qp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-
-* estimated wire loads
-XCwsp sp vss cparasitic c=3f
-XCwsn sn vss cparasitic c=3f
-XCwt tail vss cparasitic c=3f
-XCwv vsw vss cparasitic c=2f
-XCwt2 t2 vss cparasitic c=2f
-XCwap ap vss cparasitic c=1f
-XCwan an vss cparasitic c=1f
-XCwlp lp vss cparasitic c=3f
-XCwln ln vss cparasitic c=3f
-XCwqp qp vss cparasitic c=3f
-XCwqn qn vss cparasitic c=3f
-XCwop outp vss cparasitic c=2f
-XCwon outn vss cparasitic c=2f
 .ends comparator_core
