@@ -33,7 +33,7 @@ xphase vddc 0 strobe sample phi1 phi1b phi2 phi2b samp_top samp_topb samp_bot sa
 xcore vddc 0 vcm vcm icmp_core phi1 phi1b phi2 phi2b outp outn comparator_core
 
 * both top plates on vcm
-xplates vcm 0 cap_cmim w=54u l=54u
+xplates vcm 0 cap_cmim w=74u l=74u
 
 .control
 set num_threads=1

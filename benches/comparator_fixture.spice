@@ -13,8 +13,8 @@ rinp inp_source inp 200
 rinn inn_source inn 200
 
 * top plates of the dac
-XCtp inp vss cap_cmim w=38u l=38u
-XCtn inn vss cap_cmim w=38u l=38u
+XCtp inp vss cap_cmim w=52u l=52u
+XCtn inn vss cap_cmim w=52u l=52u
 
 * bias with its icmp output brought out, so a bench can measure the reference
 xbias vdd vss pd cmp_en vref icmp_bias vcm bias

@@ -66,7 +66,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - No configuration checks DRC and LVS of the drawn core.
      - serious
      - The core gets its own configuration of kind analog.
-     - Pending until the core is drawn.
+     - The configuration signoff/comparator_core.toml checks DRC, LVS and extraction of the drawn core, the project's LU.b and wide-metal rows and the core's decision time, in every CI run.
    * - S1
      - The model has no sampling network, so a Ron that varies by 4.6 kohm over the input range on the MSB path would give about -48 dB of third harmonic near Nyquist while the model still reports about 60 dB.
      - serious
@@ -77,3 +77,93 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - serious
      - The second latch's inputs sit in series with its enable, so once decided it ignores the preamp, and its nodes hold a decision against 0.1 pC for the rest of the phi2 pulse. The SR hold nodes carry a cap_cmim each and kept a decision against 0.1 pC at ss_cold in a scratch run outside CI (critical charge between 0.1 and 0.2 pC).
      - set_window scans hit times over the whole phi2 pulse on both second-latch nodes at every corner. The widest second-latch window is 1.33 ns at ss_cold.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and its sign-off run repeated, with a few cases run at crossings of the specification's ranges. Each row gives the failing case, its severity, the fix, and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ss_cold, 0.1 pC at 17.6 mV: a schematic critical time of 1.87 ns against the 2 ns limit leaves nothing for the layout, because the constant-gm reference falls to 11.8 uA at ss_cold, 41% below tt.
+     - serious
+     - A cold branch in the bias adds the gate voltage of a near-weak-inversion NMOS over rppd to the constant-gm current, so the comparator reference at ss_cold is 8% below tt. The tail mirror is 7.5:1 within the raised 170 uA comparator share.
+     - bias_startup prints icmp at -40, 27 and 105 C at every corner. critical_time and decision_time on the extracted core at every corner in both modes, with the schematic figures beside them in the README.
+   * - F2
+     - ff, 105 C, 1.08 V: after the first trial a top plate reaches 1.18 V, the off top-plate switch leaks about 130 nA, and codes far from mid-scale are off by up to 3 LSB.
+     - serious
+     - A 1.6 pF cap_cmim from each top plate to vss (attenuation near 0.59) keeps the plates at or below 1.01 V, and the top-plate switch is 4 um/0.5 um. vcm and the switching scheme are unchanged. The change was reviewed before it was built (next table).
+     - Rows top_plate_headroom and top_plate_droop on the top_plates bench at ff, 105 C, 1.08 V. The dc_codes crossing runs in the crossings record.
+   * - F3
+     - ss_cold: vsw, ap and an have upset windows of 1.0 to 1.1 ns, shorter than the storage nodes', and a 0.1 pC hit on a top plate is a conversion error rather than a comparator window.
+     - moderate
+     - The full upset sweep covers vsw, ap, an, t2, tail, the SR nodes, the output buffer and the top plates, each with the polarity its diffusions collect. Every one of those nets is labelled in the drawn core.
+     - Pending with the upset sweep.
+   * - F4
+     - bias_startup loaded icmp with a diode and tail of L = 0.5 um while the comparator's mirror has L = 1 um.
+     - moderate
+     - The bench loads icmp with the whole comparator core, tracking, with cmp_en driven as the logic drives it, and holds the tail current to the same 2% settling as the bias.
+     - bias_startup at every corner in both modes.
+   * - F5
+     - Mismatch was run at tt alone, and ss_cold gave 3.15 mV against the 4 mV limit.
+     - moderate
+     - A project row runs 30 samples at ss_cold in both modes, on the extracted core, and the drawn input pair is common-centroid with dummies.
+     - Row offset_sigma_ss_cold.
+
+Review of the top-plate attenuation
+-----------------------------------
+
+The change for F2 was given, with the specification alone, to a reviewer who had no part in the design. Its findings and what was done with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - ss, -40 C, 1.08 V, wcs capacitors, a full-scale reversal between samples: with the larger top-plate capacitance a small top-plate switch leaves 0.3 to 3.4 LSB at the end of sampling, and only its PMOS conducts at vcm.
+     - serious
+     - The top-plate switch keeps Ron times the plate capacitance near 21 ns at ss_cold and 24 ns at ss_hot, under the 30 ns that the reviewer gave.
+     - The sampling bench now steps the input by a full-scale reversal (row sampling_settling, 130 ns at ss_cold).
+   * - T2
+     - The plate's leak is the off PMOS channel with the plate as its source, not the drain junction, so a headroom row alone passes a leaky switch and fails a harmless one.
+     - moderate
+     - The bench prints headroom as vdd minus the highest plate voltage, only while the plates float, and gates the droop from the charge lost over a held conversion. It also runs an input 50 mV beyond full scale.
+     - Rows top_plate_headroom and top_plate_droop.
+   * - T3
+     - A droop limit of 0.44 mV at the plate is 1.47 times too loose, because a quarter LSB at the plate is about 0.3 mV.
+     - minor
+     - The droop is referred to the input through the attenuation measured in the same run.
+     - top_plates bench, checked with a known 1 nA leak (0.251 LSB against 0.254 expected) on each plate.
+   * - T4
+     - The model takes no attenuation, so it would add comparator noise at the input unscaled and overstate SNDR.
+     - moderate
+     - The model is to take the array, attenuation and parasitic capacitances from the cdac block and refer comparator noise, offset and hit charge through them.
+     - Pending with the model.
+   * - T5
+     - Numbers in the change were off (a 26 um capacitor is 1.018 pF, a top-plate hit referred to the input is 0.1 pC over the array capacitance).
+     - minor
+     - The size was taken from simulation instead (1.6 pF, set by the droop row), and the upset table is to refer top-plate hits through the array capacitance.
+     - top_plates bench. Pending with the upset sweep.
+   * - T6
+     - The MSB's load on vref rises from 0.62 to 0.79 pF, which might push the DAC time constant past 3 ns.
+     - minor
+     - None needed: the DAC settles in 11.5 ns at ss_cold and 12.7 ns at ss_hot against 25 ns.
+     - Row dac_settling.
+   * - T7
+     - During sampling after a full-scale reversal a plate jumps beyond the rails for a few ns while its switch is on.
+     - minor
+     - Harmless, so headroom is measured only while the plates float.
+     - top_plates bench.

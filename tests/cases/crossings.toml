@@ -49,6 +49,11 @@ params = {vref = 0.9}
 cells = ["bias", "sample_switch", "cdac", "dac_switch", "phase_gen", "comparator_core"]
 schematic = "ip/{cell}.spice"
 
+[[cell]]
+name = "comparator_core"
+layout = "build/layout/{cell}.gds"
+parasitics = "c"
+
 [spice]
 options = "method=gear reltol=1e-4"
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed in simulation, its cause and the fix. All runs are schematic simulations.
+Each note gives what failed in simulation or in the layout checks, its cause and the fix. Runs are schematic simulations unless a note says extracted.
 
 ## bias
 
@@ -13,6 +13,10 @@ Each note gives what failed in simulation, its cause and the fix. All runs are s
 **icmp mismatch of about 10% sigma.** The mirror devices were small (2u/2u NMOS, 2u/1u PMOS). Doubling both and repeating instances brought the sigma to about 4% (12 seeds at ss_cold).
 
 **Bench overwrote a node voltage.** A vector named like a node (`let icmp = i(vicmp)`) replaced v(icmp) in the measurement. Vector names in the testbench now differ from node names.
+
+**Reference 41% low at ss_cold.** A constant-gm current tracks mobility, so the comparator reference fell from 19.8 uA at tt to 11.8 uA at ss_cold. A cold branch now adds the gate voltage of XMv1 over two 24 kohm rppd units, a current that rises in the cold, to the constant-gm branch ahead of the comparator mirror, with a 150 fF cap_cmim setting the dominant pole of its local loop. The reference reads 19.5 uA at tt and 17.9 uA at ss_cold.
+
+**Start-up bench with the wrong load.** The bias bench loaded icmp with a diode and tail of L = 0.5 um while the comparator's mirror has L = 1 um. It now loads icmp with the whole comparator core, tracking, and holds the tail current to the same settling band.
 
 ## cdac, sample_switch and dac_switch
 
@@ -27,6 +31,14 @@ Each note gives what failed in simulation, its cause and the fix. All runs are s
 **Operating point stalling at ff_cold.** The kit capacitor's 55 mohm internal resistor made gmin and source stepping take about 7 s an operating point. `abstol=1e-11` in the sampling bench cured it.
 
 **Whole-converter runs too slow.** The first converter netlist had 707 transistors, 484 of them in the 22 bottom-plate switches with 22 devices each, and a 4 us conversion run took 7 minutes. Device evaluation took 88% of the time. The bottom-plate switch now uses 12 devices, with the break-before-make order set by the slow stacked side of its NAND and NOR gates, and its settling is unchanged (10.3 ns at ss_cold against 10.4).
+
+**Top plate above vdd at the hot fast crossing.** With a top-plate attenuation of about 0.95, the first trial lifted the high plate to 1.18 V at ff, 105 C and 1.08 V, and the off top-plate switch leaked about 130 nA from it. The top_plates bench read a headroom of -98 mV and a droop of 32.8 LSB over one conversion, and dc_codes at that crossing was off by 3 LSB at both ends of the range. Each side now carries a 1.6 pF cap_cmim from the top plate to vss (attenuation near 0.59), and the top-plate switch is 4 um/0.5 um. The same bench reads 68.9 mV of headroom and 0.176 LSB of droop.
+
+**Attenuation alone was not enough.** The planned 1 pF attenuation capacitor kept the plate 23 mV inside the rails, but the 16 um/0.18 um PMOS of the top-plate switch still leaked about 10 nA with the plate near 1.05 V, which gave 0.41 LSB of droop. A longer channel halves the off current for a given Ron and a larger capacitor lowers the plate, so both were taken.
+
+**Dummies on the floating plate in the sampling bench.** The bench connected the top-plate switch's dummies to the plate, unlike the top level, and their gate leakage (about 0.47 nA) landed on the floating node. The bench now wires the switch as the top level does, with the dummies on vcm.
+
+**Droop read from plate voltage depended on the time step.** At sub-nA currents the charge balance of the cap_cmim array moved with the transient's time step, so a droop read from the plate voltage came out anywhere from 0.14 to 0.24 LSB for the same circuit. The top_plates bench now integrates the charge that leaves each array and divides by the array capacitance from an AC run.
 
 ## comparator_core and phase_gen
 
@@ -44,13 +56,27 @@ Each note gives what failed in simulation, its cause and the fix. All runs are s
 
 **Control-language traps.** `<` and `>` are redirections in ngspice control, `gt` is an operator name, and `{fast}` inside a quoted `.param` fails. The benches use the `lt` and `gt` operators and `.param fastmode={fast}`.
 
-**Critical time over the schematic budget at the slow corners.** With the real bias the comparator reference falls to 11.8 uA at ss_cold, 41% below tt, because a constant-gm reference tracks mobility. The critical time came out at 1.87 ns at ss_cold and 1.57 ns at ss_hot against the 1.5 ns schematic budget of SkoLatchSAR architecture (Budgets) (the locked limit of 2 ns is met), and tau+ at 109 ps against 100 ps. Four attempts were recorded at ss_cold (fast mode, sp pulled up at +17.6 mV): a wider diode load with a 283 ps gap gave 2.12 ns, the 13u diode load with a 4.9:1 mirror 2.05 ns, a wider second-latch enable and inputs 1.93 ns, and a 190 ps gap 1.87 ns, which is the design now. A wider diode load met tau+ but raised tau- to 199 ps and widened the window. The remaining lever is a comparator reference that holds its current at ss_cold, which is listed in `signoff/pending`.
+**Critical time over the schematic budget at the slow corners.** With the real bias the comparator reference falls to 11.8 uA at ss_cold, 41% below tt, because a constant-gm reference tracks mobility. The critical time came out at 1.87 ns at ss_cold and 1.57 ns at ss_hot against the 1.5 ns schematic budget of SkoLatchSAR architecture (Budgets) (the locked limit of 2 ns is met), and tau+ at 109 ps against 100 ps. Four attempts were recorded at ss_cold (fast mode, sp pulled up at +17.6 mV): a wider diode load with a 283 ps gap gave 2.12 ns, the 13u diode load with a 4.9:1 mirror 2.05 ns, a wider second-latch enable and inputs 1.93 ns, and a 190 ps gap 1.87 ns, which is the design now. A wider diode load met tau+ but raised tau- to 199 ps and widened the window. The comparator's share of the supply budget was then raised to 170 uA at tt, and three more attempts followed, each with the estimated wire loads of the time. A cold branch in the bias (the gate voltage of a near-weak-inversion NMOS over two rppd units, summed into the comparator mirror) with a 6:1 tail gave 1.40 ns at ss_cold and 1.45 ns at ss_hot, inside the budget by 47 ps. A shorter gap (phi1 inverter NMOS from 1.5 to 3 um) cut the gap at ss_hot from 194 to 167 ps but the phi1b-to-phi2 nonoverlap from 41 to 4.8 ps, because both come from the same phi1 edge, so the phase generator was left alone. A 7.75:1 tail gave 1.41 ns at ss_hot but a comparator current of 171.4 uA at tt, over its 170 uA share. The design now runs a 7.5:1 tail, 1.42 ns at ss_hot and 1.38 ns at ss_cold with the estimated loads.
 
 **Bistable phase generator.** phi1b = nand(not strobe, phi2b) together with phi2 = nor(phi1, pulse end) formed a loop that could hold phi2 high with the strobe low. The strobe now gates phi2 through nand(strobe, delayed strobe).
 
 **set_window measures out of interval.** The stop time was written with 17 digits and fell past the last time point. It is now written with 7 digits and the measures end 10 ps before it.
 
 **Comparator current over budget.** A 5:1 mirror on the 19.8 uA reference, with the latch switching, gave 120.7 uA at tt. The mirror is now 4.9:1 (118.8 uA).
+
+## comparator_core layout
+
+**Via pads under minimum area.** Square 0.29 um pads failed M1.d to M4.d. They are now 0.29 um by 0.5 um.
+
+**Metal1 notch.** A 0.29 um pad stood 5 nm past a 0.28 um source bar and failed M1.b. The bar is now 0.29 um wide.
+
+**Metal2 spacing at the cell edge.** The vss edge strap sat 0.155 um from a device pad and failed M2.b. It now sits one column further out.
+
+**Storage-node wiring four times the estimate.** The first draw gave about 16 fF on sp, because every preamp net shared one channel and long verticals ran beside inp, vsw and phi1b. Moving tail and the inputs to their own channel and vsw, phi1b and t2 to bars along the rows brought sp to 9.6 fF, but extracted at ss_cold the first cut's core then gave a critical time of 2.03 ns and a tau- of 212 ps. Placing the second-latch inputs beside the loads, sharing columns in the cross-coupled pairs, routing verticals on Metal3 and dropping the vss shield between lp and ln brought sp and sn to 6.2 fF and lp and ln to 4.1 fF. About 4 fF of the sp figure lies inside the kit's transistor cells (drain strips beside their sources and gate poly) and scales with the device widths.
+
+**Shorts from a Metal5 escape.** A wire taken up to Metal5 ran into a hold capacitor's Metal5 connection and shorted qp, qn and wp in LVS. The write enables moved into the reset row, which leaves only the drain wire going up.
+
+**Metal4 pad against a track.** Dropping the latch channel's margin put a Metal4 via pad against the lp track, a DRC failure and an LVS short. The margin was restored.
 
 ## whole converter
 
