@@ -69,7 +69,7 @@ XRb3 rb2 rb3 vss rppd w=0.5u l=29u b=0
 XRb4 rb3 rb4 vss rppd w=0.5u l=29u b=0
 XRb5 rb4 rbot vss rppd w=0.5u l=29u b=0
 XMbot rbot pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ at the vss end, where its resistance barely moves the ratio
-XCdec vcm vss cap_cmim w=36u l=36u $ 2 pF, 0.3 us to 2% with the top plates at ss_cold
+XCdec vcm vss cap_cmim w=36u l=36u $ 2 pF; with the 8 pF of top plates vcm still settles inside 0.6 us at every corner
 
 * wire loads
 XCw1 pbias vss cparasitic c=5f

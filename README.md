@@ -18,41 +18,55 @@ The analog blocks are hand-written ngspice subcircuits on the kit's devices, and
 
 ## Results
 
-Every figure below comes from the whole sign-off run that `make test` made on 2026-12-24 (`signoff run signoff/skolatchsar.toml`, verdict SIGNOFF OPEN), on the schematic with estimated wire loads. No block is drawn yet, so nothing here is extracted, and the real-number model does not exist yet. Worst is the worst value over the corners tt, ss_hot, ss_cold and ff_cold and both modes, where the row runs there.
+The figures below come from the whole sign-off run that `make test` made on 2026-12-24 (`signoff run` on `signoff/skolatchsar.toml`, verdict SIGNOFF OPEN, and on `signoff/comparator_core.toml`, verdict SIGNOFF PASS). The comparator core is drawn, and every bench that uses it simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The real-number model does not exist yet. Worst is the worst value over the corners tt, ss_hot, ss_cold and ff_cold and both modes, where the row runs there.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| conversion_typical: codes of whole conversions | at most 2 LSB | 0 LSB | tt, both modes | schematic |
-| dc_codes: nine DC inputs across the range | at most 2 LSB | 0 LSB | every corner | schematic |
-| decision_time: 0.9 mV after a full-scale opposite decision | at most 8 ns | 1.92 ns | ss_cold | schematic (the row asks for the extracted core) |
-| offset_sigma: 30 mismatch samples | at most 4 mV | 3.04 mV | tt, both modes | schematic |
-| critical_time: 0.1 pC at 17.6 mV | at most 2 ns | 1.87 ns | ss_cold | schematic (the row asks for the extracted core) |
+| conversion_typical: codes of whole conversions | at most 2 LSB | 0 LSB | tt, both modes | schematic, extracted core |
+| dc_codes: nine DC inputs across the range | at most 2 LSB | 0 LSB | every corner | schematic, extracted core |
+| decision_time: 0.9 mV after a full-scale opposite decision | at most 8 ns | 1.48 ns | ss_hot | extracted core |
+| offset_sigma: 30 mismatch samples | at most 4 mV | 3.35 mV | tt, slow mode | extracted core |
+| critical_time: 0.1 pC at 17.6 mV | at most 2 ns | 1.40 ns | ss_hot, both modes | extracted core |
 | model_agreement | at most 30% | not measured | | model not built |
-| bias_startup: within 2% after supply ramp or pd release | at most 1 us | 0.594 us | ss_cold, slow mode | schematic |
-| wakeup: first correct code after pd release | at most 2 us | 1.415 us | ss_cold, both modes | schematic |
-| supply_current: vdd plus vref, analog part | at most 300 uA | 152.5 uA | tt, fast mode | schematic |
-| powerdown_current (stretch) | at most 1 uA | 0.069 uA | tt | schematic |
+| bias_startup: within 2% after supply ramp or pd release | at most 1 us | 0.575 us | ss_hot, slow mode | schematic, extracted core as load |
+| wakeup: first correct code after pd release | at most 2 us | 1.415 us | ss_cold, both modes | schematic, extracted core |
+| supply_current: vdd plus vref, analog part | at most 300 uA | 204.1 uA | tt, fast mode | schematic, extracted core |
+| powerdown_current (stretch) | at most 1 uA | 0.082 uA | tt | schematic, extracted core |
 | sndr, sndr_stretch | at least 56 dB, 59 dB | not measured | | model not built |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | logic_bench, flow rows | | not measured | | not built |
 | sampling_ron_spread (project row) | at most 70 ohm | 50.4 ohm | ss_cold | schematic |
-| sampling_settling (project row) | at most 312 ns | 17.6 ns | ss_cold | schematic |
-| dac_settling (project row) | at most 25 ns | 10.5 ns | ss_hot | schematic |
+| sampling_settling, full-scale reversal (project row) | at most 312 ns | 168.6 ns | ss_hot | schematic |
+| dac_settling (project row) | at most 25 ns | 12.7 ns | ss_hot | schematic |
+| top_plate_headroom: vdd minus the highest floating top plate (project row) | at least 0 mV | 69.2 mV | ff, 105 C, 1.08 V | schematic, extracted core |
+| top_plate_droop: one held conversion, referred to the input (project row) | at most 0.25 LSB | 0.174 LSB | ff, 105 C, 1.08 V | schematic, extracted core |
+| offset_sigma_ss_cold: 30 mismatch samples (project row) | at most 4 mV | 3.12 mV | ss_cold, slow mode | extracted core |
+| core_decision: drawn core alone (comparator_core.toml) | at most 3 ns | 1.13 ns | ss_hot | extracted |
+| layout_lub, layout_wide_space: project rule script (comparator_core.toml) | 0 | 0 | | drawn core |
 
-The supply figure leaves out the logic, which runs as RTL and draws nothing in the simulation. The same run printed these comparator figures (comparator_speed, fast mode):
+The supply figure leaves out the logic, which runs as RTL and draws nothing in the simulation. The comparator rows were also run on the core's schematic, which carries no wire loads now that the core is drawn (`signoff sim signoff/skolatchsar.toml set_window comparator_speed comparator_offset --schematic`, 2026-12-24):
 
-| Corner | tau+ | tau- | Decision | Storage-node common mode | Comparator current |
-|---|---|---|---|---|---|
-| tt | 89 ps | 128 ps | 1.24 ns | 0.720 V | 118.8 uA |
-| ss_hot | 100 ps | 184 ps | 1.65 ns | 0.579 V | 119.2 uA |
-| ss_cold | 109 ps | 175 ps | 1.92 ns | 0.524 V | 69.5 uA |
-| ff_cold | 79 ps | 113 ps | 1.03 ns | 0.865 V | 122.0 uA |
+| Row | Extracted (make test) | Schematic (--schematic run) |
+|---|---|---|
+| decision_time, worst | 1.48 ns (ss_hot) | 1.44 ns (ss_hot) |
+| critical_time, worst | 1.40 ns (ss_hot) | 1.35 ns (ss_hot) |
+| offset_sigma, tt | 3.35 mV | 2.53 mV |
+| offset_sigma_ss_cold | 3.12 mV | 2.53 mV |
 
-The sampling bench printed a tracking-delay spread over 0 to 0.9 V of at most 266 ps (tt), which gives about -74 dB of third harmonic for a full-scale 500 kHz input. The open items, among them the drawn core, the model, the logic's flow and the slow-corner comparator budgets, are listed in `signoff/pending`.
+The extracted offset is higher because the wiring on the storage nodes lowers the preamplifier's gain ahead of the second latch, whose own mismatch then counts for more. The same `make test` run printed these comparator figures (comparator_speed, fast mode, extracted core):
+
+| Corner | tau+ | tau- | Decision | Storage-node common mode | Core current | Reference icmp |
+|---|---|---|---|---|---|---|
+| tt | 64 ps | 112 ps | 1.00 ns | 0.692 V | 167.0 uA | 19.5 uA |
+| ss_hot | 78 ps | 185 ps | 1.48 ns | 0.556 V | 149.1 uA | 18.0 uA |
+| ss_cold | 62 ps | 123 ps | 1.38 ns | 0.481 V | 143.7 uA | 17.9 uA |
+| ff_cold | 53 ps | 88 ps | 0.77 ns | 0.834 V | 188.2 uA | 21.2 uA |
+
+The comparator reference holds within 9% of tt at ss_cold, and bias_startup prints it against temperature at each process (17.9, 17.7 and 18.0 uA at -40, 27 and 105 C for ss; 19.3, 19.5 and 20.1 uA for tt; 21.2, 21.6 and 22.8 uA for ff). The drawn core measures 48.2 um by 58.0 um (2795 um2), and its extracted wiring adds 6.2 fF to sp and sn, 4.1 fF to lp and ln, 3.4 fF to ap and an and 8.8 fF to qp and qn. Runs at the crossings of the specification's ranges are recorded in `doc/crossings.md`. The open items, among them the model, the logic's bench and flow, the upset sweep and the datasheet, are listed in `signoff/pending`.
 
 ## Getting started
 
-The project needs the machine's EDA tools: ngspice 45 with d_cosim and its Icarus library (`ivlng`), Icarus Verilog 13, GNU make, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off tool: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the machine's EDA tools: ngspice 45 with d_cosim and its Icarus library (`ivlng`), Icarus Verilog 13, GNU make, Python 3 with pytest and the klayout module (`make unit` installs either from PyPI where it is missing), KLayout, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off tool: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Run a whole conversion at the typical corner in fast mode and print its codes:
 
@@ -86,23 +100,29 @@ make test
 
 A conversion takes 16 clocks in both modes. During clocks 0 to 4 the top plates sit on vcm and the bottom plates track the inputs. The top-plate switch opens first, which sets the sampling instant, and the bottom plates are released about 1 ns later. Clocks 5 to 14 each decide one bit: the DAC settles and the preamplifier tracks in the first half of the clock, the strobe rises at the falling clock edge, and the logic takes the comparator's output at the next rising edge. Clock 15 loads the result and pulses valid.
 
+The top plates carry an attenuation capacitor each, so after the first trial they move by only 0.59 of the bottom plates' step and stay at or below 1.01 V at a 1.08 V supply. The input and the DAC steps are attenuated alike, so the full scale and the LSB at the input are unchanged, and the LSB at the comparator is about 1.03 mV.
+
 Fast mode runs one conversion every 16 clocks. Slow mode runs the same conversion once every 128 clocks and keeps the comparator current off in between, so the comparator's speed, offset and upset window are those of fast mode. After reset or power-down the logic waits 8 clocks, counted from the release and including its two-stage reset synchroniser, before the first sample.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
-| bias | `ip/bias.spice` | beta multiplier with an rppd resistor, start-up and power-down clamps, gated comparator reference, vcm divider from vref |
-| sample_switch | `ip/sample_switch.spice` | transmission gate with half-size dummies, scaled by its parameter k |
-| cdac | `ip/cdac.spice` | one side of the DAC, 1024 cap_cmim units of 1.14 um in a binary tree, with estimated plate loads |
+| bias | `ip/bias.spice` | beta multiplier with an rppd resistor, start-up and power-down clamps, a cold branch (a near-weak-inversion gate voltage over rppd) that holds the comparator reference at ss_cold, gated comparator reference, vcm divider from vref |
+| sample_switch | `ip/sample_switch.spice` | transmission gate with half-size dummies, scaled by its parameter k, with a longer PMOS for the top-plate switch |
+| cdac | `ip/cdac.spice` | one side of the DAC, 1024 cap_cmim units of 1.14 um in a binary tree, with estimated plate loads, and a 1.6 pF attenuation capacitor that keeps the floating top plate inside the rails |
 | dac_switch | `ip/dac_switch.spice` | one bottom plate to vref or vss, break-before-make |
 | phase_gen | `ip/phase_gen.spice` | phi1, phi2 and the early and late sampling edges |
-| comparator_core | `ip/comparator_core.spice` | preamplifier with a diode and cross-coupled load, second latch and gated SR latch |
+| comparator_core | `ip/comparator_core.spice`, drawn by `layout/comparator_core.py` | preamplifier with a diode and cross-coupled load, second latch and gated SR latch |
 | sar_logic | `rtl/sar_logic.sv` | sequencer, successive-approximation register, wake-up wait and mode register |
 | sar_adc | `ip/sar_adc.spice` | top level, generated by `ip/sar_adc_netlist.py` |
 
 ## Verification
 
-The benches are plain ngspice decks in `benches/`, run by `signoff` at the corners of `signoff/skolatchsar.limits.toml` (tt, ss_hot, ss_cold, ff_cold). `signoff/skolatchsar.toml` lists the cells and benches and adds the project's own rows. The whole-converter benches (conversion, dc_codes, wakeup, supply, powerdown) write their waveforms to a table that `benches/measure.py` reads. Noise figures from ngspice are estimates from `.noise`, because its devices are silent in transient. Open items are listed in `signoff/pending`, which `make test` prints.
+The benches are plain ngspice decks in `benches/`, run by `signoff` at the corners of `signoff/skolatchsar.limits.toml` (tt, ss_hot, ss_cold, ff_cold). `signoff/skolatchsar.toml` lists the cells and benches and adds the project's own rows. The whole-converter benches (conversion, dc_codes, wakeup, supply, powerdown) write their waveforms to a table that `benches/measure.py` reads, and the three comparator benches share `benches/comparator_fixture.spice`, so that the schematic and the extracted core see the same bias, phases and loads. The top_plates bench holds the top plates through one conversion after the first trial at ff, 105 C and 1.08 V, the hot fast crossing. Noise figures from ngspice are estimates from `.noise`, because its devices are silent in transient. Open items are listed in `signoff/pending`, which `make test` prints.
 
-The design review of the plan is in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures.md`.
+The comparator core is drawn by `layout/comparator_core.py` with klayout.db and the kit's PCells (`make layout` writes `build/layout/comparator_core.gds`, and its `--png` option the picture below). The input pair is common-centroid with dummies, the loads and both latches are mirrored about one axis, and every storage net (sp, sn, lp, ln, qp, qn, vsw, ap, an) is labelled so that benches can inject into it after extraction. `signoff/comparator_core.toml` checks the kit's DRC and LVS on it, extracts it, and holds its own rows: the core's decision time with phases and reference current from the bench, and the two rules that `layout/rules.py` measures on the layout as the specification words them (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines). Three planted faults are [[fault]] entries: a data register without reset (logic), a sampling gate at minimum length (circuit) and a crossed input pair in the layout script.
+
+![comparator core layout](doc/comparator_core_layout.png)
+
+The design review of the plan, of the first cut and of the top-plate attenuation is in `doc/design_review.rst`, the crossing runs are in `doc/crossings.md`, and the design failures met on the way are in `doc/failures.md`.

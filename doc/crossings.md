@@ -1,0 +1,45 @@
+# Crossings
+
+The sign-off corners hold process, supply and temperature together (tt, ss_hot, ss_cold, ff_cold). Each block's shortest bench was also run once, outside CI, at the crossings of the specification's ranges, with the scratch configuration `tests/cases/crossings.toml`. The comparator core is simulated extracted there too, and every other block is a schematic with estimated wire loads. All runs were made on 2026-12-24 on the design as committed with this record.
+
+| Crossing | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ss_cold_low | ss | 1.08 V | -40 C | wcs |
+| ff_hot_low | ff | 1.08 V | 105 C | bcs |
+| ss_bcs | ss | 1.08 V | -40 C | bcs |
+| ff_wcs | ff | 1.32 V | -40 C | wcs |
+
+ss_cold_low is the same point as the sign-off corner ss_cold, and its figures match that corner's.
+
+## Blocks
+
+Runs: `signoff sim tests/cases/crossings.toml comparator_speed bias_startup --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs --at fast=0,1` and `signoff sim tests/cases/crossings.toml top_plates sampling --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs`. Both modes gave the same comparator figures, and bias_startup gives the worse of the two modes below.
+
+| Crossing | tau+ | tau- | Decision | Node common mode | Core current | icmp at -40, 27, 105 C | Bias settling | Power-down current |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_low | 62 ps | 123 ps | 1.38 ns | 0.481 V | 143.7 uA | 17.9, 17.7, 18.0 uA | 0.559 us | 0.015 uA |
+| ff_hot_low | 67 ps | 119 ps | 0.96 ns | 0.680 V | 181.9 uA | 19.6, 19.9, 20.9 uA | 0.545 us | 1.40 uA |
+| ss_bcs | 54 ps | 120 ps | 1.30 ns | 0.467 V | 178.6 uA | 22.6, 22.7, 23.5 uA | 0.539 us | 0.002 uA |
+| ff_wcs | 61 ps | 97 ps | 0.87 ns | 0.848 V | 152.2 uA | 16.7, 16.8, 17.4 uA | 0.557 us | 0.033 uA |
+
+| Crossing | Sampling settling | DAC settling | Ron spread | Top-plate headroom | Top-plate droop | Beyond full scale by 50 mV |
+|---|---|---|---|---|---|---|
+| ss_cold_low | 130.5 ns | 11.5 ns | 50.4 ohm | 70.0 mV | 0.004 LSB | 41.3 mV, 0.005 LSB |
+| ff_hot_low | 95.4 ns | 9.3 ns | 6.8 ohm | 69.2 mV | 0.174 LSB | 42.4 mV, 0.277 LSB |
+| ss_bcs | 108.0 ns | 10.8 ns | 50.4 ohm | 69.5 mV | 0.008 LSB | 40.8 mV, 0.009 LSB |
+| ff_wcs | 62.6 ns | 8.2 ns | 4.5 ohm | 308.1 mV | 0.012 LSB | 279.0 mV, 0.013 LSB |
+
+Every block works at every crossing and meets the limits of the rows it has at the sign-off corners. The comparator reference falls furthest at ff_wcs, 14% below tt, inside the 20% of the plan. Power-down current rises to 1.40 uA at ff_hot_low, where leakage is highest; the stretch row holds power-down at 27 C only. An input 50 mV beyond full scale, outside the specified range, still keeps the top plates 41 mV inside the rails, and its droop of 0.28 LSB at ff_hot_low is listed here only.
+
+## Whole converter
+
+DC codes in fast mode at the hot fast crossing, where the first cut failed, with inputs spread over the range at the input common mode of 0.45 V (`dc_codes`) and at both ends of its range (`tests/cases/dc_codes_cm.sp` with `--at cm=0.40` and `--at cm=0.50`, whose codes keep each input between 0 and 0.9 V).
+
+| Run | Design | Inputs | Worst error |
+|---|---|---|---|
+| dc_codes, ff_hot_low | first cut | codes 2 to 1021, common mode 0.45 V | 3 LSB (5 for 2, 1018 for 1021) |
+| dc_codes, ff_hot_low | now | codes 2 to 1021, common mode 0.45 V | 1 LSB (1 for 2) |
+| dc_codes_cm, ff_hot_low | now | codes 60 to 960, common mode 0.40 V | 1 LSB (59 for 60, 961 for 960) |
+| dc_codes_cm, ff_hot_low | now | codes 60 to 960, common mode 0.50 V | 1 LSB (59 for 60, 871 for 870, 961 for 960) |
+
+The first cut's top plate rose above the 1.08 V supply after the first trial and leaked through the off top-plate switch, which gave 3 LSB at both ends of the range. The attenuation capacitor and the smaller top-plate switch mend it, and the rows top_plate_headroom and top_plate_droop now hold that case in every CI run. The 1 LSB left at the ends at 105 C comes from the off bottom-plate switches of the MSB, which leak toward an input near 0 V and pull that bottom plate about 1.5 mV below vref; it is inside the 2 LSB of the dc_codes row.
