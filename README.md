@@ -53,7 +53,7 @@ The supply figure leaves out the logic, which runs as RTL and draws nothing in t
 | offset_sigma, tt | 3.35 mV | 2.53 mV |
 | offset_sigma_ss_cold | 3.12 mV | 2.53 mV |
 
-The extracted offset is higher because the wiring on the storage nodes lowers the preamplifier's gain ahead of the second latch, whose own mismatch then counts for more. The same `make test` run printed these comparator figures (comparator_speed, fast mode, extracted core):
+The extracted offset is higher. A likely cause, not isolated by a run of its own, is that the storage-node wiring lowers the preamplifier's gain ahead of the second latch, so that the second latch's mismatch counts for more. The same `make test` run printed these comparator figures (comparator_speed, fast mode, extracted core):
 
 | Corner | tau+ | tau- | Decision | Storage-node common mode | Core current | Reference icmp |
 |---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ Run the tests (the project's unit tests, then `signoff run` on every configurati
 make test
 ```
 
-`make BENCH CORNER=ss_cold FAST=0` runs one bench at one corner, and `make unit` runs the unit tests alone.
+`make BENCH CORNER=ss_cold FAST=0` runs one bench at one corner, `make unit` runs the unit tests alone, and `make layout` draws the comparator core into `build/layout/comparator_core.gds`.
 
 ## Pins
 
