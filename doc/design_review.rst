@@ -135,7 +135,7 @@ The change for F2 was given, with the specification alone, to a reviewer who had
    * - T1
      - ss, -40 C, 1.08 V, wcs capacitors, a full-scale reversal between samples: with the larger top-plate capacitance a small top-plate switch leaves 0.3 to 3.4 LSB at the end of sampling, and only its PMOS conducts at vcm.
      - serious
-     - The top-plate switch keeps Ron times the plate capacitance near 21 ns at ss_cold and 24 ns at ss_hot, under the 30 ns that the reviewer gave.
+     - The top-plate switch keeps Ron times the plate capacitance near 21 ns at ss_cold and 24 ns at ss_hot, under the 30 ns bound of the finding.
      - The sampling bench now steps the input by a full-scale reversal (row sampling_settling, 130 ns at ss_cold).
    * - T2
      - The plate's leak is the off PMOS channel with the plate as its source, not the drain junction, so a headroom row alone passes a leaky switch and fails a harmless one.
