@@ -1,5 +1,7 @@
 sampling network and dac settling, both sides
 
+.include benches/dac_side_fixture.spice
+
 * abstol at 10 pA: with the default the operating point of the whole array stalls at ff_cold
 .options method=gear reltol=1e-4 abstol=1e-11
 .param tsample=330n tbit=62.5n
@@ -42,57 +44,11 @@ rd9b d9bs d9b 50
 rd8 d8s d8 50
 rd8b d8bs d8b 50
 
-* p side
-xswp0 vdd 0 inp botp0 sampbot sampbotb sample_switch k=1
-xswp1 vdd 0 inp botp1 sampbot sampbotb sample_switch k=2
-xswp2 vdd 0 inp botp2 sampbot sampbotb sample_switch k=4
-xswp3 vdd 0 inp botp3 sampbot sampbotb sample_switch k=8
-xswp4 vdd 0 inp botp4 sampbot sampbotb sample_switch k=16
-xswp5 vdd 0 inp botp5 sampbot sampbotb sample_switch k=32
-xswp6 vdd 0 inp botp6 sampbot sampbotb sample_switch k=64
-xswp7 vdd 0 inp botp7 sampbot sampbotb sample_switch k=128
-xswp8 vdd 0 inp botp8 sampbot sampbotb sample_switch k=256
-xswp9 vdd 0 inp botp9 sampbot sampbotb sample_switch k=512
-xswp10 vdd 0 inp botp10 sampbot sampbotb sample_switch k=1
-xdsp0 vdd 0 low sampbot vref botp0 dac_switch k=1
-xdsp1 vdd 0 low sampbot vref botp1 dac_switch k=2
-xdsp2 vdd 0 low sampbot vref botp2 dac_switch k=4
-xdsp3 vdd 0 low sampbot vref botp3 dac_switch k=8
-xdsp4 vdd 0 low sampbot vref botp4 dac_switch k=16
-xdsp5 vdd 0 low sampbot vref botp5 dac_switch k=32
-xdsp6 vdd 0 low sampbot vref botp6 dac_switch k=64
-xdsp7 vdd 0 low sampbot vref botp7 dac_switch k=128
-xdsp8 vdd 0 d8 sampbot vref botp8 dac_switch k=256
-xdsp9 vdd 0 d9 sampbot vref botp9 dac_switch k=512
-xdsp10 vdd 0 low sampbot vref botp10 dac_switch k=1
-xdacp vdd 0 topp botp0 botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8 botp9 botp10 cdac
-xtopp vdd 0 topp topswitchp samptop samptopb sample_switch k=4 lp=0.5u
-
-* n side
-xswn0 vdd 0 inn botn0 sampbot sampbotb sample_switch k=1
-xswn1 vdd 0 inn botn1 sampbot sampbotb sample_switch k=2
-xswn2 vdd 0 inn botn2 sampbot sampbotb sample_switch k=4
-xswn3 vdd 0 inn botn3 sampbot sampbotb sample_switch k=8
-xswn4 vdd 0 inn botn4 sampbot sampbotb sample_switch k=16
-xswn5 vdd 0 inn botn5 sampbot sampbotb sample_switch k=32
-xswn6 vdd 0 inn botn6 sampbot sampbotb sample_switch k=64
-xswn7 vdd 0 inn botn7 sampbot sampbotb sample_switch k=128
-xswn8 vdd 0 inn botn8 sampbot sampbotb sample_switch k=256
-xswn9 vdd 0 inn botn9 sampbot sampbotb sample_switch k=512
-xswn10 vdd 0 inn botn10 sampbot sampbotb sample_switch k=1
-xdsn0 vdd 0 high sampbot vref botn0 dac_switch k=1
-xdsn1 vdd 0 high sampbot vref botn1 dac_switch k=2
-xdsn2 vdd 0 high sampbot vref botn2 dac_switch k=4
-xdsn3 vdd 0 high sampbot vref botn3 dac_switch k=8
-xdsn4 vdd 0 high sampbot vref botn4 dac_switch k=16
-xdsn5 vdd 0 high sampbot vref botn5 dac_switch k=32
-xdsn6 vdd 0 high sampbot vref botn6 dac_switch k=64
-xdsn7 vdd 0 high sampbot vref botn7 dac_switch k=128
-xdsn8 vdd 0 d8b sampbot vref botn8 dac_switch k=256
-xdsn9 vdd 0 d9b sampbot vref botn9 dac_switch k=512
-xdsn10 vdd 0 low sampbot vref botn10 dac_switch k=1
-xdacn vdd 0 topn botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 botn10 cdac
-xtopn vdd 0 topn vcm samptop samptopb sample_switch k=4 lp=0.5u
+* both sides of the dac, first two trials on the p side and their complement on the n side
+xsidep vdd 0 inp topp topp topswitchp vref sampbot sampbotb samptop samptopb
++ low low low low low low low low d8 d9 low dac_side
+xsiden vdd 0 inn topn topn vcm vref sampbot sampbotb samptop samptopb
++ high high high high high high high high d8b d9b low dac_side
 
 * msb gate alone for ron, 1 mV across it
 xron vdd 0 rona ronb vdd 0 sample_switch k=512
@@ -101,7 +57,7 @@ vronb ronb rona dc 1m
 
 .control
 set num_threads=1
-save topp topn inps samptop d8 botp0 botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8 botp9 botp10 i(vronb) i(vtopsense)
+save topp topn inps samptop d8 xsidep.bot0 xsidep.bot1 xsidep.bot2 xsidep.bot3 xsidep.bot4 xsidep.bot5 xsidep.bot6 xsidep.bot7 xsidep.bot8 xsidep.bot9 xsidep.bot10 i(vronb) i(vtopsense)
 
 * input step while sampling, then two trials
 tran 0.5n 460n
@@ -113,7 +69,7 @@ let before_second = second_at - 2n
 let before_end = 455n
 
 * attenuation of the p side from the first trial, top against the weighted bottom plates
-let average = (v(botp0) + v(botp10) + 2*v(botp1) + 4*v(botp2) + 8*v(botp3) + 16*v(botp4) + 32*v(botp5) + 64*v(botp6) + 128*v(botp7) + 256*v(botp8) + 512*v(botp9))/1024
+let average = (v(xsidep.bot0) + v(xsidep.bot10) + 2*v(xsidep.bot1) + 4*v(xsidep.bot2) + 8*v(xsidep.bot3) + 16*v(xsidep.bot4) + 32*v(xsidep.bot5) + 64*v(xsidep.bot6) + 128*v(xsidep.bot7) + 256*v(xsidep.bot8) + 512*v(xsidep.bot9))/1024
 let float_from = open_at + 0.5n
 meas tran top_floating find v(topp) at=$&float_from
 meas tran average_floating find average at=$&float_from
@@ -161,7 +117,7 @@ foreach level 0 0.05 0.1 0.15 0.2 0.225 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65
   ac lin 1 500k 500k
   let omega = 2*pi*real(frequency)
   let network_ps = (-pi/2 - ph(i(vtopsense)))/omega*1e12
-  let msb_ps = -ph(v(botp9)/v(inps))/omega*1e12
+  let msb_ps = -ph(v(xsidep.bot9)/v(inps))/omega*1e12
   echo "input $level V: network delay $&network_ps ps, msb path delay $&msb_ps ps"
   if network_ps < $delay_low
     set delay_low = $&network_ps

@@ -1,5 +1,7 @@
 top plates held through one conversion after the first trial, both sides
 
+.include benches/dac_side_fixture.spice
+
 * abstol at 10 pA: with the default the operating point of the whole array stalls at ff_cold
 .options method=gear reltol=1e-4 abstol=1e-11
 .param tsample=100n
@@ -48,59 +50,13 @@ xloadpp outpb outp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xloadnn outnb outn 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xloadnp outnb outn vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* p side
-xswp0 vdd 0 inp botp0 sampbot sampbotb sample_switch k=1
-xswp1 vdd 0 inp botp1 sampbot sampbotb sample_switch k=2
-xswp2 vdd 0 inp botp2 sampbot sampbotb sample_switch k=4
-xswp3 vdd 0 inp botp3 sampbot sampbotb sample_switch k=8
-xswp4 vdd 0 inp botp4 sampbot sampbotb sample_switch k=16
-xswp5 vdd 0 inp botp5 sampbot sampbotb sample_switch k=32
-xswp6 vdd 0 inp botp6 sampbot sampbotb sample_switch k=64
-xswp7 vdd 0 inp botp7 sampbot sampbotb sample_switch k=128
-xswp8 vdd 0 inp botp8 sampbot sampbotb sample_switch k=256
-xswp9 vdd 0 inp botp9 sampbot sampbotb sample_switch k=512
-xswp10 vdd 0 inp botp10 sampbot sampbotb sample_switch k=1
-xdsp0 vdd 0 low sampbot vref botp0 dac_switch k=1
-xdsp1 vdd 0 low sampbot vref botp1 dac_switch k=2
-xdsp2 vdd 0 low sampbot vref botp2 dac_switch k=4
-xdsp3 vdd 0 low sampbot vref botp3 dac_switch k=8
-xdsp4 vdd 0 low sampbot vref botp4 dac_switch k=16
-xdsp5 vdd 0 low sampbot vref botp5 dac_switch k=32
-xdsp6 vdd 0 low sampbot vref botp6 dac_switch k=64
-xdsp7 vdd 0 low sampbot vref botp7 dac_switch k=128
-xdsp8 vdd 0 low sampbot vref botp8 dac_switch k=256
-xdsp9 vdd 0 high sampbot vref botp9 dac_switch k=512
-xdsp10 vdd 0 low sampbot vref botp10 dac_switch k=1
+* both sides of the dac, first trial only, with an ammeter on each array's top plate
 vchargep topp toppdac 0
-xdacp vdd 0 toppdac botp0 botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8 botp9 botp10 cdac
-xtopp vdd 0 topp vcm samptop samptopb sample_switch k=4 lp=0.5u
-
-* n side
-xswn0 vdd 0 inn botn0 sampbot sampbotb sample_switch k=1
-xswn1 vdd 0 inn botn1 sampbot sampbotb sample_switch k=2
-xswn2 vdd 0 inn botn2 sampbot sampbotb sample_switch k=4
-xswn3 vdd 0 inn botn3 sampbot sampbotb sample_switch k=8
-xswn4 vdd 0 inn botn4 sampbot sampbotb sample_switch k=16
-xswn5 vdd 0 inn botn5 sampbot sampbotb sample_switch k=32
-xswn6 vdd 0 inn botn6 sampbot sampbotb sample_switch k=64
-xswn7 vdd 0 inn botn7 sampbot sampbotb sample_switch k=128
-xswn8 vdd 0 inn botn8 sampbot sampbotb sample_switch k=256
-xswn9 vdd 0 inn botn9 sampbot sampbotb sample_switch k=512
-xswn10 vdd 0 inn botn10 sampbot sampbotb sample_switch k=1
-xdsn0 vdd 0 high sampbot vref botn0 dac_switch k=1
-xdsn1 vdd 0 high sampbot vref botn1 dac_switch k=2
-xdsn2 vdd 0 high sampbot vref botn2 dac_switch k=4
-xdsn3 vdd 0 high sampbot vref botn3 dac_switch k=8
-xdsn4 vdd 0 high sampbot vref botn4 dac_switch k=16
-xdsn5 vdd 0 high sampbot vref botn5 dac_switch k=32
-xdsn6 vdd 0 high sampbot vref botn6 dac_switch k=64
-xdsn7 vdd 0 high sampbot vref botn7 dac_switch k=128
-xdsn8 vdd 0 high sampbot vref botn8 dac_switch k=256
-xdsn9 vdd 0 low sampbot vref botn9 dac_switch k=512
-xdsn10 vdd 0 low sampbot vref botn10 dac_switch k=1
 vchargen topn topndac 0
-xdacn vdd 0 topndac botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 botn10 cdac
-xtopn vdd 0 topn vcm samptop samptopb sample_switch k=4 lp=0.5u
+xsidep vdd 0 inp topp toppdac vcm vref sampbot sampbotb samptop samptopb
++ low low low low low low low low low high low dac_side
+xsiden vdd 0 inn topn topndac vcm vref sampbot sampbotb samptop samptopb
++ high high high high high high high high high low low dac_side
 
 .control
 set num_threads=1
@@ -122,8 +78,8 @@ set array_n = "$&capacitance_n"
 echo "array capacitance $array_p F and $array_n F"
 
 save vdd topp topn samptop sampbot i(vchargep) i(vchargen)
-+ botp0 botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8 botp9 botp10
-+ botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 botn10
++ xsidep.bot0 xsidep.bot1 xsidep.bot2 xsidep.bot3 xsidep.bot4 xsidep.bot5 xsidep.bot6 xsidep.bot7 xsidep.bot8 xsidep.bot9 xsidep.bot10
++ xsiden.bot0 xsiden.bot1 xsiden.bot2 xsiden.bot3 xsiden.bot4 xsiden.bot5 xsiden.bot6 xsiden.bot7 xsiden.bot8 xsiden.bot9 xsiden.bot10
 
 * full scale both ways, then 50 mV beyond it both ways
 set headroom_low = 1e6
@@ -168,8 +124,8 @@ foreach case 1 2 3 4
   let headroom = -above*1e3
 
   * attenuation of each side from the first trial, top against the weighted bottom plates
-  let average_p = (v(botp0) + v(botp10) + 2*v(botp1) + 4*v(botp2) + 8*v(botp3) + 16*v(botp4) + 32*v(botp5) + 64*v(botp6) + 128*v(botp7) + 256*v(botp8) + 512*v(botp9))/1024
-  let average_n = (v(botn0) + v(botn10) + 2*v(botn1) + 4*v(botn2) + 8*v(botn3) + 16*v(botn4) + 32*v(botn5) + 64*v(botn6) + 128*v(botn7) + 256*v(botn8) + 512*v(botn9))/1024
+  let average_p = (v(xsidep.bot0) + v(xsidep.bot10) + 2*v(xsidep.bot1) + 4*v(xsidep.bot2) + 8*v(xsidep.bot3) + 16*v(xsidep.bot4) + 32*v(xsidep.bot5) + 64*v(xsidep.bot6) + 128*v(xsidep.bot7) + 256*v(xsidep.bot8) + 512*v(xsidep.bot9))/1024
+  let average_n = (v(xsiden.bot0) + v(xsiden.bot10) + 2*v(xsiden.bot1) + 4*v(xsiden.bot2) + 8*v(xsiden.bot3) + 16*v(xsiden.bot4) + 32*v(xsiden.bot5) + 64*v(xsiden.bot6) + 128*v(xsiden.bot7) + 256*v(xsiden.bot8) + 512*v(xsiden.bot9))/1024
   meas tran top_p_before find v(topp) at=$&float_from
   meas tran top_n_before find v(topn) at=$&float_from
   meas tran top_p_settled find v(topp) at=$&settled_at
