@@ -74,6 +74,12 @@ Each note gives what failed in simulation or in the layout checks, its cause and
 
 **Storage-node wiring four times the estimate.** The first draw gave about 16 fF on sp, because every preamp net shared one channel and long verticals ran beside inp, vsw and phi1b. Moving tail and the inputs to their own channel and vsw, phi1b and t2 to bars along the rows brought sp to 9.6 fF, but extracted at ss_cold the first cut's core then gave a critical time of 2.03 ns and a tau- of 212 ps. Placing the second-latch inputs beside the loads, sharing columns in the cross-coupled pairs, routing verticals on Metal3 and dropping the vss shield between lp and ln brought sp and sn to 6.2 fF and lp and ln to 4.1 fF. About 4 fF of the sp figure lies inside the kit's transistor cells (drain strips beside their sources and gate poly) and scales with the device widths.
 
+**Two nets in one column.** Load and input verticals on the same metal could land in the same column and short in LVS. The load columns are now chosen clear of the input pair's drain columns, and a later wire that would share a Metal3 column moves up to Metal5.
+
+**Gate contact beside a supply strip.** A gate contact drawn below the fingers broke the Metal1 spacing rule next to a source strip on a supply. Those gate contacts now sit on the drain-side column.
+
+**Two long Metal5 runs side by side.** The lp trunk beside the phi2b trunk added about 0.9 fF to lp. XMt2a's gates moved to its middle columns, which removed the trunk.
+
 **Shorts from a Metal5 escape.** A wire taken up to Metal5 ran into a hold capacitor's Metal5 connection and shorted qp, qn and wp in LVS. The write enables moved into the reset row, which leaves only the drain wire going up.
 
 **Metal4 pad against a track.** Dropping the latch channel's margin put a Metal4 via pad against the lp track, a DRC failure and an LVS short. The margin was restored.
