@@ -119,7 +119,7 @@ Fast mode runs one conversion every 16 clocks. Slow mode runs the same conversio
 
 ## Verification
 
-The benches are plain ngspice decks in `benches/`, run by `signoff` at the corners of `signoff/skolatchsar.limits.toml` (tt, ss_hot, ss_cold, ff_cold). `signoff/skolatchsar.toml` lists the cells and benches and adds the project's own rows. The whole-converter benches (conversion, dc_codes, wakeup, supply, powerdown) write their waveforms to a table that `benches/measure.py` reads, and the three comparator benches share `benches/comparator_fixture.spice`, so that the schematic and the extracted core see the same bias, phases and loads. The top_plates bench holds the top plates through one conversion after the first trial at ff, 105 C and 1.08 V, the hot fast crossing. Noise figures from ngspice are estimates from `.noise`, because its devices are silent in transient. Open items are listed in `signoff/pending`, which `make test` prints.
+The benches are plain ngspice decks in `benches/`, run by `signoff` at the corners of `signoff/skolatchsar.limits.toml` (tt, ss_hot, ss_cold, ff_cold). `signoff/skolatchsar.toml` lists the cells and benches and adds the project's own rows. The whole-converter benches (conversion, dc_codes, wakeup, supply, powerdown) write their waveforms to a table that `benches/measure.py` reads, and the three comparator benches share `benches/comparator_fixture.spice`, so that the schematic and the extracted core see the same bias, phases and loads, and the sampling and top_plates benches build both DAC sides from `benches/dac_side_fixture.spice`, wired as the top level. The top_plates bench holds the top plates through one conversion after the first trial at ff, 105 C and 1.08 V, the hot fast crossing. Noise figures from ngspice are estimates from `.noise`, because its devices are silent in transient. Open items are listed in `signoff/pending`, which `make test` prints.
 
 The comparator core is drawn by `layout/comparator_core.py` with klayout.db and the kit's PCells (`make layout` writes `build/layout/comparator_core.gds`, and its `--png` option the picture below). The input pair is common-centroid with dummies, the loads and both latches are mirrored about one axis, and every storage net (sp, sn, lp, ln, qp, qn, vsw, ap, an) is labelled so that benches can inject into it after extraction. `signoff/comparator_core.toml` checks the kit's DRC and LVS on it, extracts it, and holds its own rows: the core's decision time with phases and reference current from the bench, and the two rules that `layout/rules.py` measures on the layout as the specification words them (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines). Three planted faults are [[fault]] entries: a data register without reset (logic), a sampling gate at minimum length (circuit) and a crossed input pair in the layout script.
 
