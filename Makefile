@@ -3,7 +3,7 @@ CORNER ?= tt
 FAST ?= 1
 PYTHON ?= python3
 BENCHES := dc_codes comparator_speed comparator_offset set_window bias_startup wakeup supply
-SINGLE_MODE := powerdown sampling
+SINGLE_MODE := powerdown sampling logic flow
 
 .PHONY: all rtl netlist layout unit signoff test conversion $(BENCHES) $(SINGLE_MODE) clean
 
@@ -23,6 +23,7 @@ ip/sar_adc.spice: ip/sar_adc_netlist.py
 unit:
 	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check klayout
+	$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, for example: make comparator_speed CORNER=ss_cold FAST=0
@@ -55,3 +56,67 @@ layout: build/layout/comparator_core.gds
 
 build/layout/comparator_core.gds: layout/comparator_core.py ip/comparator_core.spice
 	$(LAYOUT_PYTHON) layout/comparator_core.py $@
+
+# recorded upset-window sweep on the extracted core, two simulations at a time
+SWEEP_RUNS := sweep-plates sweep-tt-1 sweep-ss_cold-1 sweep-tt-0 sweep-ss_cold-0
+MODEL_RUNS := sweep-model-tt-1 sweep-model-ss_cold-1 sweep-model-tt-0 sweep-model-ss_cold-0
+
+.PHONY: sweep $(SWEEP_RUNS) $(MODEL_RUNS)
+
+# the table is written whatever failed, and lists the failures
+sweep: all
+	@status=0; start=$$(date +%s); $(MAKE) -k -j2 $(SWEEP_RUNS) $(MODEL_RUNS) || status=1; \
+	$(PYTHON) benches/upset_table.py build/sweep doc/upset_sweep.md --wall $$(($$(date +%s) - start)) || status=1; \
+	exit $$status
+
+$(filter-out sweep-plates,$(SWEEP_RUNS)): sweep-%:
+	signoff sim tests/cases/upset_sweep.toml upset_sweep --corner $(word 1,$(subst -, ,$*)) --at fast=$(word 2,$(subst -, ,$*)) --out build/sweep/$*
+
+sweep-plates:
+	signoff sim tests/cases/upset_sweep.toml upset_plates --corner tt --out build/sweep/plates
+
+$(MODEL_RUNS): sweep-model-%:
+	signoff sim tests/cases/upset_sweep.toml model_params --corner $(word 1,$(subst -, ,$*)) --at fast=$(word 2,$(subst -, ,$*)) --out build/sweep/model-$*
+
+# seeded transient noise run on the extracted core, tt, fast mode
+.PHONY: probit
+probit: all
+	signoff sim tests/cases/upset_sweep.toml probit --corner tt --at fast=1 --out build/probit
+	signoff sim tests/cases/upset_sweep.toml model_params --corner tt --at fast=1 --out build/probit-model
+	$(PYTHON) benches/probit.py report build/probit build/probit-model model/params/tt.params doc/noise_probit.md
+
+# model parameters from block runs at each corner, and the model's built-in tt values
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+.PHONY: model-params
+model-params: all
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model_params --corner $$corner --at fast=1 --out build/model_params/$$corner || exit 1; \
+	  cp build/model_params/$$corner/spec/model_params/$${corner}_fast_1*/model.params model/params/$$corner.params || exit 1; \
+	done
+	$(PYTHON) model/params.py --defaults model/params/tt.params model/sar_model_defaults.svh
+
+# the datasheet's plots; the upset-window plot reads the runs of make sweep
+PLOT_DATE := $(shell date -u +%F)
+DECISION_RUNS := $(addprefix curve-decision-,$(MODEL_CORNERS))
+
+.PHONY: plots curve-model curve-ramp $(DECISION_RUNS)
+
+plots: curve-model curve-ramp $(DECISION_RUNS)
+	$(PYTHON) doc/plots.py --run "model bench, tt, fast mode (signoff sim, make plots, $(PLOT_DATE))" \
+	  spectrum $(wildcard build/curves/model/spec/model/tt_fast_1*/codes_fast_1.txt) 2039 doc/model_spectrum.png
+	$(PYTHON) doc/plots.py --run "benches/ramp.py, model/params/tt.params, seed 1 (make plots, $(PLOT_DATE))" \
+	  linearity build/curves/ramp/codes_fast_1.txt doc/model_linearity.png
+	$(PYTHON) doc/plots.py --run "decision_curve of tests/cases/datasheet.toml, extracted core (make plots, $(PLOT_DATE))" \
+	  decision build/curves/decision doc/decision_time.png
+	$(PYTHON) doc/plots.py --run "upset_sweep and model runs of make sweep, extracted core and model" \
+	  window build/sweep doc/upset_window.png
+
+curve-model: all
+	signoff sim $(CONFIG) model --corner tt --at fast=1 --out build/curves/model
+
+curve-ramp: all
+	$(PYTHON) benches/ramp.py --params model/params/tt.params --seed 1 --out build/curves/ramp
+
+$(DECISION_RUNS): curve-decision-%: all
+	signoff sim tests/cases/datasheet.toml decision_curve --corner $* --out build/curves/decision/$*

@@ -3,7 +3,10 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 from search import SearchError, find_window, hit_pwl, read_figures, widest
+import params
+from critical_time import model_window
 
 CHARGE = 0.1e-12
 INPUT = 17.6e-3
@@ -17,9 +20,6 @@ netlist = os.environ["SIGNOFF_NETLIST"]
 workdir = os.environ["SIGNOFF_DIR"]
 vdd = float(os.environ["SIGNOFF_VDD"])
 fast = float(os.environ.get("SIGNOFF_FAST", "1")) > 0.5
-# the configuration lets this bench name one cell, so phase_gen and bias come from ip/ here
-phase_gen = os.path.join(root, "ip", "phase_gen.spice")
-bias = os.path.join(root, "ip", "bias.spice")
 fixture = os.path.join(root, "benches", "comparator_fixture.spice")
 
 # slow mode raises cmp_en 312.5 ns before the strobe, as the logic does
@@ -33,8 +33,6 @@ def deck(sign, hit, t_stop):
         "set window hit run",
         f".include {header}",
         f".include {netlist}",
-        f".include {phase_gen}",
-        f".include {bias}",
         f".include {fixture}",
         f"vdd vdd 0 {vdd}",
         "vref vref_src 0 {vref}",
@@ -100,6 +98,7 @@ def decision(values, strict=True):
 
 def main():
     windows = []
+    hits = {}
     for sign in (1, -1):
         reference = simulate(sign, None, t_strobe + 12e-9)
         if decision(reference) != sign:
@@ -128,6 +127,7 @@ def main():
                 window = find_window(flips, candidates, low, high)
                 name = f"{node} {polarity} {sign * INPUT * 1e3:+.1f} mV"
                 windows.append((name, window))
+                hits[name] = (node, polarity, sign)
                 if window is None:
                     print(f"{name}: no upset")
                 else:
@@ -144,6 +144,28 @@ def main():
     print(f"widest: {name}")
     print(f"runs = {runs}")
     print(f"tcrit_ns = {width * 1e9:.4f}")
+    sys.stdout.flush()
+
+    # the model with its parameters from block runs at this corner and mode, on the same hits
+    corner = params.Corner()
+    values = params.comparator(corner)
+    print("model parameters: " + ", ".join(f"{figure} {value:.4g}" for figure, value in params.figures(values)))
+    model = {}
+    for label in sorted(hits):
+        node, polarity, sign = hits[label]
+        if node not in ("sp", "sn"):
+            continue
+        window = model_window(values, node, polarity, sign, CHARGE, INPUT, os.path.join(workdir, "model"))
+        model[label] = window
+        if window is None:
+            print(f"model {label}: no upset")
+        else:
+            print(f"model {label}: {window[0] * 1e9:+.3f} to {window[1] * 1e9:+.3f} ns from the phi1 edge")
+    if name not in model or model[name] is None:
+        raise SearchError(f"the model has no window for the widest node, {name}")
+    model_width = model[name][1] - model[name][0]
+    print(f"model_tcrit_ns = {model_width * 1e9:.4f}")
+    print(f"model_error_pct = {abs(model_width - width) / width * 100:.2f}")
 
 
 if __name__ == "__main__":

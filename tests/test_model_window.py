@@ -1,0 +1,159 @@
+import math
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from search import SearchError
+from critical_time import model_window, parse_decision
+from params import read_params
+
+CASES = os.path.join(ROOT, "tests", "cases")
+RISE, FALL = 10e-12, 200e-12
+
+
+def linear():
+    return read_params(os.path.join(CASES, "model_linear.params"))
+
+
+def piece(tau, rate, low, high, start):
+    """Integral over [max(low, start), high] of exp(-(u - start) / tau) exp(rate u)."""
+    low = max(low, start)
+    if high <= low:
+        return 0.0
+    return (math.exp(rate * high - (high - start) / tau) - math.exp(rate * low - (low - start) / tau)) / (rate - 1 / tau)
+
+
+def node_at_handoff(p, vin, charge, start):
+    """v(sp) - v(sn) at the hand-off of the linear single-pole comparator, by superposition."""
+    tp, tm, cp, gm, handoff = p["cmp_tau_plus"], p["cmp_tau_minus"], p["cmp_cp"], p["cmp_gm"], p["cmp_handoff"]
+    growth = math.exp(handoff / tm)
+    signal = -gm * vin / cp * (tp * growth + tm * (growth - 1))
+    response = 0.0
+    for tau, weight in ((FALL, 1.0), (RISE, -1.0)):
+        response += weight * (piece(tau, 1 / tp, -math.inf, 0.0, start) + piece(tau, -1 / tm, 0.0, handoff, start))
+    return signal + charge * growth * response / (cp * (FALL - RISE))
+
+
+def analytic_window(p, vin, charge):
+    """Edges to 0.1 ps of the hit times that flip the sign, found by scanning and bisecting."""
+    flips = lambda t: (node_at_handoff(p, vin, charge, t) > 0) != (node_at_handoff(p, vin, 0.0, t) > 0)
+    times = [i * 1e-12 for i in range(-3000, 2000)]
+    inside = [t for t in times if flips(t)]
+    if not inside:
+        return None
+    edges = []
+    for inner, outer in ((inside[0], inside[0] - 1e-12), (inside[-1], inside[-1] + 1e-12)):
+        while abs(inner - outer) > 1e-13:
+            middle = (inner + outer) / 2
+            inner, outer = (middle, outer) if flips(middle) else (inner, middle)
+        edges.append((inner + outer) / 2)
+    return tuple(edges)
+
+
+def test_linear_window_matches_analytic(tmp_path):
+    p = linear()
+    expected = analytic_window(p, 17.6e-3, 0.1e-12)
+    found = model_window(p, "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+    assert found[0] == pytest.approx(expected[0], abs=6e-12)
+    assert found[1] == pytest.approx(expected[1], abs=6e-12)
+
+
+def test_impulse_limit():
+    # a hit much shorter than tau+, with a late hand-off, gives (tau+ + tau-) ln(Q / (gm vin (tau+ + tau-))).
+    # The input pair keeps driving the node while it latches, hence tau+ + tau- in the logarithm
+    p = dict(linear(), cmp_handoff=5e-9)
+    global RISE, FALL
+    saved = RISE, FALL
+    RISE, FALL = 0.01e-12, 0.1e-12
+    try:
+        early, late = analytic_window(p, 17.6e-3, 0.1e-12)
+    finally:
+        RISE, FALL = saved
+    ratio = 0.1e-12 / (p["cmp_gm"] * (p["cmp_tau_plus"] + p["cmp_tau_minus"]) * 17.6e-3)
+    assert late - early == pytest.approx((p["cmp_tau_plus"] + p["cmp_tau_minus"]) * math.log(ratio), abs=1e-12)
+
+
+@pytest.mark.parametrize("change", ["edge", "tau_plus", "tau_minus", "charge", "sign"])
+def test_slips_are_caught(tmp_path, change):
+    # each slip moves the analytic answer by more than the tolerance of the known-answer test
+    p = linear()
+    found = model_window(p, "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+    charge, vin = 0.1e-12, 17.6e-3
+    if change == "edge":
+        wrong = analytic_window(p, vin, charge)
+        wrong = (wrong[0] - p["cmp_edge_delay"], wrong[1] - p["cmp_edge_delay"])
+    elif change == "tau_plus":
+        wrong = analytic_window(dict(p, cmp_tau_plus=2 * p["cmp_tau_plus"]), vin, charge)
+    elif change == "tau_minus":
+        wrong = analytic_window(dict(p, cmp_tau_minus=2 * p["cmp_tau_minus"]), vin, charge)
+    elif change == "charge":
+        wrong = analytic_window(p, vin, 2 * charge)
+    else:
+        wrong = analytic_window(p, -vin, charge)
+    assert wrong is None or max(abs(found[0] - wrong[0]), abs(found[1] - wrong[1])) > 12e-12
+
+
+def test_opposite_hits_have_no_window(tmp_path):
+    p = linear()
+    assert model_window(p, "sp", "down", 1, 0.1e-12, 17.6e-3, str(tmp_path)) is None
+    assert model_window(p, "sn", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path)) is None
+
+
+def test_mirrored_hits_agree(tmp_path):
+    p = linear()
+    plus = model_window(p, "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+    minus = model_window(p, "sn", "up", -1, 0.1e-12, 17.6e-3, str(tmp_path))
+    assert minus == pytest.approx(plus, abs=5e-12)
+
+
+def test_tail_limit_widens_the_late_edge(tmp_path):
+    # a tail current below the hit's peak lets a late hit overturn the latch; the early edge stays
+    p = linear()
+    limited = model_window(dict(p, cmp_tail=130e-6), "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+    free = model_window(p, "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+    assert limited[1] > free[1] + 50e-12
+    assert limited[0] == pytest.approx(free[0], abs=20e-12)
+
+
+def test_missing_parameter_fails(tmp_path):
+    p = linear()
+    del p["cmp_tau_minus"]
+    with pytest.raises(SearchError):
+        model_window(p, "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    with pytest.raises(SearchError):
+        read_params(os.path.join(CASES, "model_garbled.params"))
+    with pytest.raises(OSError):
+        read_params(os.path.join(CASES, "model_absent.params"))
+    for line in ("cmp_cp 40e-15 fF", "cmp_cp", "track_points 2.5"):
+        path = tmp_path / "odd.params"
+        path.write_text(f"cmp_gm 1.0e-3\n{line}\n")
+        with pytest.raises(SearchError):
+            read_params(str(path))
+
+
+def test_uncovered_node_fails(tmp_path):
+    with pytest.raises(SearchError):
+        model_window(linear(), "lp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+
+
+def test_model_output_must_parse():
+    good = ("decision time 1.000000e-07 edge 1.001500e-07 input 1.760000e-02 node -1.2e+00 hit -2.0e-10"
+            " charge 1.0e-13 cmp 1\n")
+    assert parse_decision(good, 0) == (1.0015e-07, 1, -2.0e-10)
+    with pytest.raises(SearchError):
+        parse_decision("", 0)
+    with pytest.raises(SearchError):
+        parse_decision(good + good, 0)
+    with pytest.raises(SearchError):
+        parse_decision(good.replace("cmp 1", "cmp x"), 0)
+    with pytest.raises(SearchError):
+        parse_decision(good.replace("edge 1.001500e-07", "edge garbled"), 0)
+    with pytest.raises(SearchError):
+        parse_decision(good, 1)

@@ -87,3 +87,13 @@ Each note gives what failed in simulation or in the layout checks, its cause and
 ## whole converter
 
 **Whole-converter runs still too slow.** With reltol 1e-4, dc_codes (nine conversions) took 11.9 minutes at tt, because each strobe and each DAC step costs 200 to 280 time points of 5 to 10 ps. The whole-converter decks now set reltol 1e-3, which halves the time points. At tt the nine codes of dc_codes were the same in both runs, and dc_codes takes 6 to 7.5 minutes of CPU at each corner.
+
+## model, logic and flow
+
+**Strobe gate timed against the wrong edge.** OpenSTA warns that the strobe gate's input is not a valid endpoint (STA-1551) for the two multicycle paths in `flow/sar_logic.sdc`, but it applies them. With the lines removed, the gate's data check was made against the wrong clock edge and the slow corner showed -32.8 ns of setup slack. Both lines are kept, and the warning is expected.
+
+**Logic bench figure check too loose.** `benches/logic.sh` checked the log for `failures = [0-9]*`, which also matched a line with no number. The pattern now requires a digit, and a test feeds it a garbled line.
+
+**Model bench without a mismatch seed.** signoff sets SIGNOFF_SEED to an empty string in runs without mismatch samples, and the model bench read it as a number and stopped. An empty seed now means seed 1.
+
+**Tracking delay without effect in the model.** The model held its input flat after the last update. The SNDR bench updates the sine every 2 ns and the tracking delay is at most 258 ps, so every sample took the held value, and a run with every delay set to zero gave the same SNDR and SFDR. Input updates 5 ns or less apart are now taken as one waveform and continued along the last segment for one update interval, while updates further apart stay steps. A ramp test holds the delay to 10 LSB per ns.
