@@ -65,9 +65,9 @@ MODEL_RUNS := sweep-model-tt-1 sweep-model-ss_cold-1 sweep-model-tt-0 sweep-mode
 
 # the table is written whatever failed, and lists the failures
 sweep: all
-	@status=0; start=$$(date +%s); $(MAKE) -k -j2 $(SWEEP_RUNS) $(MODEL_RUNS) || status=1; \
-	$(PYTHON) benches/upset_table.py build/sweep doc/upset_sweep.md --wall $$(($$(date +%s) - start)) || status=1; \
-	exit $$status
+	mkdir -p build/sweep && date +%s > build/sweep/started
+	-$(MAKE) -k -j2 $(SWEEP_RUNS) $(MODEL_RUNS)
+	$(PYTHON) benches/upset_table.py build/sweep doc/upset_sweep.md --wall $$(($$(date +%s) - $$(cat build/sweep/started)))
 
 $(filter-out sweep-plates,$(SWEEP_RUNS)): sweep-%:
 	signoff sim tests/cases/upset_sweep.toml upset_sweep --corner $(word 1,$(subst -, ,$*)) --at fast=$(word 2,$(subst -, ,$*)) --out build/sweep/$*
@@ -78,12 +78,21 @@ sweep-plates:
 $(MODEL_RUNS): sweep-model-%:
 	signoff sim tests/cases/upset_sweep.toml model_params --corner $(word 1,$(subst -, ,$*)) --at fast=$(word 2,$(subst -, ,$*)) --out build/sweep/model-$*
 
-# seeded transient noise run on the extracted core, tt, fast mode
-.PHONY: probit
+# seeded transient noise runs on the extracted core, tt, fast mode, two seeds pooled
+PROBIT_RUNS := probit-seed1 probit-seed2
+
+.PHONY: probit probit-model $(PROBIT_RUNS)
+
 probit: all
-	signoff sim tests/cases/upset_sweep.toml probit --corner tt --at fast=1 --out build/probit
+	$(MAKE) -j2 $(PROBIT_RUNS) probit-model
+	$(PYTHON) benches/probit.py report doc/noise_probit.md build/probit-model model/params/tt.params \
+	  $(addprefix build/,$(PROBIT_RUNS))
+
+$(PROBIT_RUNS): probit-seed%:
+	signoff sim tests/cases/upset_sweep.toml probit_seed$* --corner tt --at fast=1 --out build/probit-seed$*
+
+probit-model:
 	signoff sim tests/cases/upset_sweep.toml model_params --corner tt --at fast=1 --out build/probit-model
-	$(PYTHON) benches/probit.py report build/probit build/probit-model model/params/tt.params doc/noise_probit.md
 
 # model parameters from block runs at each corner, and the model's built-in tt values
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
@@ -109,7 +118,7 @@ plots: curve-model curve-ramp $(DECISION_RUNS)
 	  linearity build/curves/ramp/codes_fast_1.txt doc/model_linearity.png
 	$(PYTHON) doc/plots.py --run "decision_curve of tests/cases/datasheet.toml, extracted core (make plots, $(PLOT_DATE))" \
 	  decision build/curves/decision doc/decision_time.png
-	$(PYTHON) doc/plots.py --run "upset_sweep and model runs of make sweep, extracted core and model" \
+	$(PYTHON) doc/plots.py --run "upset_sweep and model_params runs of make sweep, extracted core and model" \
 	  window build/sweep doc/upset_window.png
 
 curve-model: all
