@@ -207,3 +207,19 @@ def test_bench_needs_its_seed():
     for argv in (["probit.py"], ["probit.py", "--seed"], ["probit.py", "--seed", "two"], ["probit.py", "--seed", "0"]):
         with pytest.raises(ProbitError):
             probit.main(argv)
+
+
+def test_spread_between_seeds_in_both_orders():
+    first = read_record(os.path.join(CASES, "probit_record.json"))
+    second = dict(first, seed=2, fit=dict(first["fit"], offset=first["fit"]["offset"] + 0.127e-3))
+    third = dict(first, seed=3, fit=dict(first["fit"], sigma=first["fit"]["sigma"] * 1.1))
+    for records in ([first, second, third], [third, second, first]):
+        errors, key, difference = probit.seed_spread(records)
+        assert key == "offset"
+        assert difference == pytest.approx(0.127e-3)
+        assert errors == pytest.approx(0.127e-3 / (0.03e-3 * 2 ** 0.5))
+    assert probit.seed_spread([first]) == (0.0, None, 0.0)
+    text = render([(1, first), (2, second)], 0.4e-3, 0.39e-3, 0.4e-3)
+    assert "residual offsets differ by 0.127 mV, which is 3.0 times" in text
+    text = render([(1, first), (3, third)], 0.4e-3, 0.39e-3, 0.4e-3)
+    assert "times their combined" not in text

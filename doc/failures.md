@@ -97,3 +97,17 @@ Each note gives what failed in simulation or in the layout checks, its cause and
 **Model bench without a mismatch seed.** signoff sets SIGNOFF_SEED to an empty string in runs without mismatch samples, and the model bench read it as a number and stopped. An empty seed now means seed 1.
 
 **Tracking delay without effect in the model.** The model held its input flat after the last update. The SNDR bench updates the sine every 2 ns and the tracking delay is at most 258 ps, so every sample took the held value, and a run with every delay set to zero gave the same SNDR and SFDR. Input updates 5 ns or less apart are now taken as one waveform and continued along the last segment for one update interval, while updates further apart stay steps. A ramp test holds the delay to 10 LSB per ns.
+
+## upset sweep and noise check
+
+**Top-plate hits delivered too little charge.** The hits were `exp` sources in a whole-converter deck with a 10 ns maximum time step, and the solver stepped over most of each 200 ps pulse, so a floating plate moved 1.5 mV instead of 24 mV. The hit is now a PWL subcircuit whose points are all breakpoints, and the post-processing checks that its area is 0.1 pC.
+
+**Hit at the end of sampling landed after the switch opened.** The hit meant for the end of sampling came 3.5 ns after the top-plate switch opened, which the 10 ns output grid hid. The output grid is now 1 ns, and the hit sits just before the switch opens.
+
+**Noise seed unchanged between runs.** `signoff sim --seed` leaves the header's `.option seed` alone, and ngspice keeps the first seed option that it reads, so two seeds would have been the same run. The probit bench takes its seed as an argument and writes `.option seed=N` ahead of the header.
+
+**A dry run wrote the sweep table.** The recipe line that held `$(MAKE)` also ran the table generator, so `make -n sweep` wrote a partial table. The recipe is split, so that only the sub-make line holds `$(MAKE)`.
+
+**Probit levels too far apart.** The first input levels were 0.3 mV apart with 48 decisions each, the outer levels gave all zeros or all ones, and the standard error was 9%. The levels are now 0.2 mV apart with 96 decisions each (5.5%).
+
+**Tail reference upset window of 3.2 ns.** The sweep found that a 0.1 pC hit pulling icmp down upsets the decision within 2.5 ns at tt and 3.2 ns at ss_cold. icmp falls from 0.42 V to below 0 V and is still at 0.29 V 3 ns later, the tail current stops, and the SR latch keeps the previous decision. Decoupling on icmp is the likely fix and has not been simulated yet, so the item is open in `signoff/pending`.

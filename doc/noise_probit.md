@@ -8,40 +8,47 @@ ngspice devices make no noise in a transient, so the comparator noise that the r
 
 | Quantity | Value |
 |---|---|
-| Input-referred noise from the probit fit, extracted core, tt | 0.383 mV rms (standard error 0.021 mV) |
+| Input-referred noise from the probit fit, extracted core, tt, 2 seeds pooled | 0.366 mV rms (standard error 0.014 mV) |
 | Model estimate cmp_noise, same corner and core | 0.411 mV rms |
 | Model estimate with the density below 0.5 GHz held at its 0.5 GHz value (no flicker) | 0.395 mV rms |
 | The model's built-in tt value (model/params/tt.params) | 0.411 mV rms |
-| Fit over estimate | 0.93 (-1.3 standard errors) |
-| Fit over the estimate without flicker | 0.97 (-0.6 standard errors) |
-| Residual offset of the fit from the noiseless threshold | -0.032 mV (standard error 0.021 mV) |
+| Fit over estimate | 0.89 (-3.1 standard errors) |
+| Fit over the estimate without flicker | 0.93 (-2.1 standard errors) |
+| Residual offset of the fit from the noiseless threshold | +0.010 mV (standard error 0.015 mV) |
 
-The probit fit agrees with the model's estimate within two standard errors of the fit. The fit is 7% below the estimate.
+The probit fit and the model's estimate disagree. The fit is 11% below the estimate (-0.045 mV), which is 3.1 standard errors of the fit.
 
 Flicker noise is in the estimate but not in the transient, whose source is white. The estimate without flicker shows how much of any difference that explains.
 
+The seeds' residual offsets differ by 0.084 mV, which is 2.9 times their combined standard error. The standard errors treat every decision as independent, so they may be too small, and the disagreement above may be less certain than its count of standard errors.
+
 ## Method
 
-The bench is the comparator fixture of the critical-time bench (extracted core, bias and phase generator as schematics) at tt in fast mode. A `.noise` run in the track state gives the noise of v(sp, sn) referred to a current source between the storage nodes. Its mean power over 0.5 to 5 GHz (3.956 pA/rtHz) sizes a Gaussian `trrandom` current between the same nodes, which takes a new value every 25 ps (sigma 0.559 uA) and is seeded by the run's header.
+The bench is the comparator fixture of the critical-time bench (extracted core, bias and phase generator as schematics) at tt in fast mode. A `.noise` run in the track state gives the noise of v(sp, sn) referred to a current source between the storage nodes. Its mean power over 0.5 to 5 GHz (3.956 pA/rtHz) sizes a Gaussian `trrandom` current between the same nodes, which takes a new value every 25 ps (sigma 0.559 uA) with the run's own seed.
 
-The noiseless threshold is first found by bisecting a DC input over single decisions (+0.0293 mV). One transient then makes a decision every 6 ns (3 ns of tracking) at each input level around that threshold, drops the first two decisions after each level change, and reads the SR latch before the strobe falls. A maximum-likelihood probit fit of the probability of a 1 against the input gives sigma and a residual offset, with standard errors from the Fisher information.
+The noiseless threshold is first found by bisecting a DC input over single decisions (+0.0293 mV). One transient then makes a decision every 6 ns (3 ns of tracking) at each input level around that threshold, drops the first two decisions after each level change, and reads the SR latch before the strobe falls. A maximum-likelihood probit fit of the probability of a 1 against the input gives sigma and a residual offset, with standard errors from the Fisher information. The runs differ only in their seed, and the result fits their summed decisions.
 
 The injected source has the same density in the regeneration phase as in the track state, as the estimate assumes, so the check covers the window weighting and the regeneration, and not the change of the noise sources between the phases.
 
+## Runs
+
+| Seed | Date | Minutes | Decisions | Unresolved | Sigma (mV) | Standard error (mV) | Residual offset (mV) |
+|---|---|---|---|---|---|---|---|
+| 1 | 2026-12-24 | 39 | 864 | 1 | 0.383 | 0.021 | -0.032 |
+| 2 | 2026-12-24 | 35 | 864 | 0 | 0.343 | 0.019 | +0.052 |
+
+Each run is `signoff sim tests/cases/upset_sweep.toml probit_seedSEED --corner tt --at fast=1`, and the estimate comes from `signoff sim tests/cases/upset_sweep.toml model_params --corner tt --at fast=1`. `make probit` runs them all and writes this file.
+
 ## Decisions
 
-| Input from the threshold (mV) | Ones | Decisions | Unresolved |
-|---|---|---|---|
-| -0.80 | 4 | 96 | 0 |
-| -0.60 | 4 | 96 | 0 |
-| -0.40 | 15 | 96 | 0 |
-| -0.20 | 37 | 96 | 0 |
-| +0.00 | 46 | 95 | 1 |
-| +0.20 | 70 | 96 | 0 |
-| +0.40 | 85 | 96 | 0 |
-| +0.60 | 89 | 96 | 0 |
-| +0.80 | 96 | 96 | 0 |
-
-## Run
-
-The record comes from `make probit`, run on 2026-12-24. It runs `signoff sim tests/cases/upset_sweep.toml probit --corner tt --at fast=1` (the transient, 35 minutes on one core) and `signoff sim tests/cases/upset_sweep.toml model_params --corner tt --at fast=1` (the estimate), and then writes this file.
+| Input from the threshold (mV) | Ones, seed 1 | Ones, seed 2 | Decisions | Unresolved |
+|---|---|---|---|---|
+| -0.80 | 4 | 2 | 192 | 0 |
+| -0.60 | 4 | 1 | 192 | 0 |
+| -0.40 | 15 | 8 | 192 | 0 |
+| -0.20 | 37 | 22 | 192 | 0 |
+| +0.00 | 46 | 47 | 191 | 1 |
+| +0.20 | 70 | 63 | 192 | 0 |
+| +0.40 | 85 | 77 | 192 | 0 |
+| +0.60 | 89 | 91 | 192 | 0 |
+| +0.80 | 96 | 96 | 192 | 0 |
