@@ -7,6 +7,10 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+from params import read_params, window_noise
+from search import SearchError
+
 
 class ProbitError(Exception):
     pass
@@ -356,18 +360,10 @@ def read_record(path):
 
 def read_parameters(path):
     """name and value pairs of a model parameter file; a garbled line fails."""
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            if not line.strip() or line.startswith("#"):
-                continue
-            fields = line.split()
-            try:
-                if len(fields) != 2:
-                    raise ValueError
-                values[fields[0]] = float(fields[1])
-            except ValueError:
-                raise ProbitError(f"{path}: cannot read {line.strip()}") from None
+    try:
+        values = read_params(path)
+    except SearchError as error:
+        raise ProbitError(str(error)) from None
     for name in ("cmp_noise", "cmp_tau_plus", "cmp_tau_minus", "cmp_handoff"):
         if name not in values or not (math.isfinite(values[name]) and values[name] > 0):
             raise ProbitError(f"{path}: no positive {name}")
@@ -535,8 +531,6 @@ def report(output, model_folder, builtin_path, *run_folders):
         raise ProbitError("two runs share a seed")
     folder = os.path.dirname(load_one(model_folder, "model_params", "model.params"))
     values = read_parameters(os.path.join(folder, "model.params"))
-    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
-    from params import window_noise
     spectrum = read_spectrum(os.path.join(folder, "preamp_noise.txt"))
     white = window_noise(without_flicker(spectrum, runs[0][1]["band_hz"][0]), values["cmp_tau_plus"],
                          values["cmp_tau_minus"], values["cmp_handoff"])

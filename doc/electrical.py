@@ -102,17 +102,11 @@ def main():
     parser.add_argument("values", help="build/signoff/skolatchsar/spec/values.csv")
     parser.add_argument("--run", required=True, help="the run, printed under the table")
     args = parser.parse_args()
-    limits = {}
-    with open(args.values, newline="") as handle:
-        order = []
-        for line in csv.DictReader(handle):
-            if line["row"] not in order:
-                order.append(line["row"])
+    values = read_values(args.values)
     found = read_limits(args.values.replace("values.csv", "table.md"))
-    if len(found) != len(order):
-        raise TableError(f"{len(found)} limits for {len(order)} rows")
-    limits = dict(zip(order, found))
-    print(table(read_values(args.values), limits, args.run))
+    if len(found) != len(values):
+        raise TableError(f"{len(found)} limits for {len(values)} rows")
+    print(table(values, dict(zip(values, found)), args.run))
 
 
 if __name__ == "__main__":
