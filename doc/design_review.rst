@@ -26,12 +26,12 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - A 0.04 to 0.1 pC hit on the second latch or the SR latch between resolution and the logic's edge flips the result, so the real window is about 31 ns.
      - serious
      - The second latch ignores its inputs once decided, the SR latch is written only during the phi2 pulse, and its hold nodes are sized above 0.1 pC.
-     - set_window on the storage nodes of the preamp and the second latch at every corner, each mode. The SR latch and output buffer were hit only in a scratch run, and the full upset-window sweep is pending.
+     - set_window on the storage nodes of the preamp and the second latch at every corner, each mode. The recorded sweep (make sweep, doc/upset_sweep.md) hits every core node, the SR latch, its write stack and the output buffer over a whole clock at tt and ss_cold in both modes; the SR hold nodes never upset.
    * - R4
      - The impulse form of the critical-time equation gives 1.24 ns where the 10/200 ps hit gives 1.35 to 1.9 ns.
      - serious
      - The budget uses the double-exponential hit. The model integrates it and ends the latch phase at the hand-off time measured per corner.
-     - critical_time. model_agreement and the extractor's tests are pending with the model.
+     - critical_time, model_agreement (set_window's model_error_pct, 17.8% at worst) and the extractor's tests in tests/test_model_window.py on the analytic single-pole waveform.
    * - R5
      - A cross-coupled pair sized for 1.3 mV of offset gives 65 to 75 fF on the storage node, so tau- is 180 to 210 ps at ss_hot.
      - moderate
@@ -41,12 +41,12 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The noise estimate decides both SNDR rows. Integrating .noise to 10 GHz gives 1.2 mV (53 dB).
      - serious
      - The estimate integrates the .noise densities over the comparator's own track and regeneration windows.
-     - Pending with the model bench.
+     - The model bench (sndr, 56.7 dB fast) with the estimate from model/params.py, and the probit check of make probit (doc/noise_probit.md), which finds 11% less noise than the estimate.
    * - R7
      - The sampling gate's largest Ron lies near 0.55 to 0.6 V at ss_cold, and no locked row sees tracking distortion.
      - serious
      - The Ron spread over 0 to 0.9 V on the MSB path is held under 70 ohm, and the tracking delay against input voltage goes into the model's sampler.
-     - The project's sampling bench and its row sampling_ron_spread (50 ohm at ss_cold). The model's use of the tracking delay is pending.
+     - The project's sampling bench and its row sampling_ron_spread (50 ohm at ss_cold). The model's sampler applies the delay measured by model/params.py, and tests/test_model_adc.py holds it to 10 LSB per ns on a ramp.
    * - R8
      - A 4-clock wake-up wait leaves a bias that settles at 0.6 us spoiling the first conversion at ss_cold.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The current benches simulate the logic as RTL drawing nothing.
      - moderate
      - The transistor figure is labelled as the analog part, and the flow's power report gives the logic's share.
-     - supply and powerdown. The flow's power figure is pending.
+     - supply and powerdown, and the flow bench's logic_current_ua (31.2 uA at 16 MHz), added in the README and the datasheet.
    * - R10
      - A full scan of four nodes and two input signs takes about 240 transients a corner and pushes CI past 30 minutes.
      - moderate
@@ -71,7 +71,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The model has no sampling network, so a Ron that varies by 4.6 kohm over the input range on the MSB path would give about -48 dB of third harmonic near Nyquist while the model still reports about 60 dB.
      - serious
      - The sampling bench measures the tracking delay against input voltage at each corner, and the model's sampler is to apply it.
-     - The sampling bench prints the tracking-delay spread of the whole network over 0 to 0.9 V, 266 ps at most over the corners (about -74 dB of third harmonic at 500 kHz). The model is pending.
+     - The sampling bench prints the tracking-delay spread of the whole network over 0 to 0.9 V, 266 ps at most over the corners (about -74 dB of third harmonic at 500 kHz). The model's sampler applies it (tests/test_model_adc.py), and the model bench's SFDR is 75.8 dB.
    * - S2
      - A phi2 pulse long enough to write a 0.9 mV decision keeps a second latch that decided early exposed for more than 2 ns, and the open SR latch follows a hit on it.
      - serious
@@ -151,7 +151,7 @@ The change for F2 was given, with the specification alone, to a reviewer who had
      - The model takes no attenuation, so it would add comparator noise at the input unscaled and overstate SNDR.
      - moderate
      - The model is to take the array, attenuation and parasitic capacitances from the cdac block and refer comparator noise, offset and hit charge through them.
-     - Pending with the model.
+     - model/params.py measures the array and top-plate capacitances from the cdac block, and the model computes the top-plate voltages with them and adds the comparator's noise and offset there, at the comparator input, so both count 1/0.587 times at the input (model bench, sndr 56.7 dB).
    * - T5
      - Numbers in the change were off (a 26 um capacitor is 1.018 pF, a top-plate hit referred to the input is 0.1 pC over the array capacitance).
      - minor
