@@ -57,7 +57,8 @@ layout: build/layout/comparator_core.gds
 build/layout/comparator_core.gds: layout/comparator_core.py ip/comparator_core.spice
 	$(LAYOUT_PYTHON) layout/comparator_core.py $@
 
-# recorded upset-window sweep on the extracted core, two simulations at a time
+# recorded upset-window sweep on the extracted core, one simulation a job
+SWEEP_JOBS ?= 2
 SWEEP_RUNS := sweep-plates sweep-tt-1 sweep-ss_cold-1 sweep-tt-0 sweep-ss_cold-0
 MODEL_RUNS := sweep-model-tt-1 sweep-model-ss_cold-1 sweep-model-tt-0 sweep-model-ss_cold-0
 
@@ -66,8 +67,9 @@ MODEL_RUNS := sweep-model-tt-1 sweep-model-ss_cold-1 sweep-model-tt-0 sweep-mode
 # the table is written whatever failed, and lists the failures
 sweep: all
 	mkdir -p build/sweep && date +%s > build/sweep/started
-	-$(MAKE) -k -j2 $(SWEEP_RUNS) $(MODEL_RUNS)
-	$(PYTHON) benches/upset_table.py build/sweep doc/upset_sweep.md --wall $$(($$(date +%s) - $$(cat build/sweep/started)))
+	-$(MAKE) -k -j$(SWEEP_JOBS) $(SWEEP_RUNS) $(MODEL_RUNS)
+	$(PYTHON) benches/upset_table.py build/sweep doc/upset_sweep.md \
+	  --wall $$(($$(date +%s) - $$(cat build/sweep/started))) --jobs $(SWEEP_JOBS)
 
 $(filter-out sweep-plates,$(SWEEP_RUNS)): sweep-%:
 	signoff sim tests/cases/upset_sweep.toml upset_sweep --corner $(word 1,$(subst -, ,$*)) --at fast=$(word 2,$(subst -, ,$*)) --out build/sweep/$*

@@ -3,7 +3,8 @@ import math
 from search import SearchError, bisect_edge
 
 # polarities that each core node's diffusions collect: n+ in the substrate pulls a node down,
-# p+ in an n-well pulls it up; the devices are those of the comparator core netlist
+# p+ in an n-well pulls it up; the devices are those of the comparator core netlist, except
+# the p+ drains of the bias mirror, which sit on icmp
 NODES = {
     "sp": (("down", "up"), "n+ XM1, p+ XMd1 XMx1"),
     "sn": (("down", "up"), "n+ XM2, p+ XMd2 XMx2"),
@@ -14,7 +15,7 @@ NODES = {
     "vsw": (("up",), "p+ XMs XMd1 XMd2"),
     "t2": (("up",), "p+ XMt2a XMip XMin"),
     "tail": (("down",), "n+ XMt XM1 XM2"),
-    "icmp": (("down",), "n+ XMb"),
+    "icmp": (("down", "up"), "n+ XMb, p+ bias XM5a-e"),
     "wp": (("down",), "n+ XMwp XMwpe"),
     "wn": (("down",), "n+ XMwn XMwne"),
     "qp": (("down", "up"), "n+ XMwn XMhn1, p+ XMhp1"),

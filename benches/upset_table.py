@@ -156,7 +156,7 @@ def scan_skew(record):
     return max(abs(a - b) for a, b in zip(plus, minus))
 
 
-def render(records, failures, plates, plates_failure, model, wall=None):
+def render(records, failures, plates, plates_failure, model, wall=None, jobs=2):
     lines = ["# Upset-window sweep", "", GENERATED, ""]
     lines += [
         "The comparator's upset window was swept over a whole clock of the decision, on every node of the"
@@ -189,9 +189,9 @@ def render(records, failures, plates, plates_failure, model, wall=None):
 
     # runs
     lines += ["## Runs", "", "The sweep was run by `make sweep`, which runs `signoff sim tests/cases/upset_sweep.toml"
-              " upset_sweep --corner CORNER --at fast=MODE` for each row, two at a time."]
+              f" upset_sweep --corner CORNER --at fast=MODE` for each row, {jobs} at a time."]
     if wall is not None:
-        lines[-1] += f" The whole target took {wall / 3600:.1f} hours of wall time on two cores."
+        lines[-1] += f" The whole target took {wall / 3600:.1f} hours of wall time."
     lines += ["",
               "| Corner | Mode | Date | Hit runs | Minutes | phi1 edge after the strobe | phi2 pulse from the phi1 edge |",
               "|---|---|---|---|---|---|---|"]
@@ -242,8 +242,8 @@ def render(records, failures, plates, plates_failure, model, wall=None):
                 polarities[r["node"]].append(r["polarity"])
         for node, hits in polarities.items():
             lines.append(f"| {node} | {diffusions.get(node, '')} | {', '.join(hits)} |")
-        lines += ["", "Only the core's own diffusions are counted. The icmp net also carries the p+ drains of the bias"
-                  " block's mirror (XM5a to XM5e), and an up hit on icmp is not part of this sweep.", ""]
+        lines += ["", "The core's own diffusions are counted, and on icmp also the p+ drains of the bias block's"
+                  " mirror (XM5a to XM5e), which share the net.", ""]
 
         # windows
         lines += ["## Windows", "", "Every combination that upset the decision at some hit time is listed."
@@ -335,7 +335,12 @@ def render(records, failures, plates, plates_failure, model, wall=None):
 
 
 def main(argv):
-    wall = None
+    wall, jobs = None, 2
+    if len(argv) == 7 and argv[5] == "--jobs":
+        if not argv[6].isdigit() or int(argv[6]) < 1:
+            raise TableError(f"job count {argv[6]} is not a positive whole number")
+        jobs = int(argv[6])
+        argv = argv[:5]
     if len(argv) == 5 and argv[3] == "--wall":
         try:
             wall = float(argv[4])
@@ -343,7 +348,7 @@ def main(argv):
             raise TableError(f"wall time {argv[4]} is not a number of seconds") from None
         argv = argv[:3]
     if len(argv) != 3:
-        raise TableError("usage: upset_table.py RUN_FOLDER OUTPUT [--wall SECONDS]")
+        raise TableError("usage: upset_table.py RUN_FOLDER OUTPUT [--wall SECONDS [--jobs COUNT]]")
     root, output = argv[1], argv[2]
     records, failures = [], []
     for corner, fast in RUNS:
@@ -366,7 +371,7 @@ def main(argv):
         plates_failure = str(error)
         failures.append(("top plates", f"{error}; {failure_text(folder)}" if os.path.isdir(folder) else str(error)))
     model = model_windows(records, root, failures)
-    text = render(records, failures, plates, plates_failure, model, wall)
+    text = render(records, failures, plates, plates_failure, model, wall, jobs)
     with open(output, "w") as handle:
         handle.write(text)
     for name, error in failures:

@@ -156,7 +156,7 @@ The change for F2 was given, with the specification alone, to a reviewer who had
      - Numbers in the change were off (a 26 um capacitor is 1.018 pF, a top-plate hit referred to the input is 0.1 pC over the array capacitance).
      - minor
      - The size was taken from simulation instead (1.6 pF, set by the droop row), and the upset table is to refer top-plate hits through the array capacitance.
-     - top_plates bench. Pending with the upset sweep.
+     - top_plates bench, and the top-plate hits of make sweep (doc/upset_sweep.md, section Top plates), which refer the plate step to the input through the attenuation.
    * - T6
      - The MSB's load on vref rises from 0.62 to 0.79 pF, which might push the DAC time constant past 3 ns.
      - minor
@@ -167,3 +167,48 @@ The change for F2 was given, with the specification alone, to a reviewer who had
      - minor
      - Harmless, so headroom is measured only while the plates float.
      - top_plates bench.
+
+Review of the icmp decoupling
+-----------------------------
+
+The recorded sweep found that a 0.1 pC hit pulling icmp down upset the decision within 3.2 ns at ss_cold. The change proposed 1 pF of cap_cmim from icmp to vss in the bias block. It was given, with the specification alone, to a reviewer who had no part in the design. The capacitor was then moved into the comparator core, as the first two findings ask.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Returned to the bias block's vss, the capacitor holds icmp to that ground above about 36 MHz. With 10 ohm of core vss and 1 mA of latch current, the tail's gate-source voltage moves by 10 mV, about 14% of the tail current.
+     - moderate
+     - The capacitor is part of the comparator core and returns to the core's own vss rail, beside the tail's source.
+     - ip/comparator_core.spice and the drawn core, whose DRC, LVS and extraction run in signoff/comparator_core.toml.
+   * - U2
+     - A route of about 150 ohm between the capacitor and the core drops another 75 mV during the hit's 0.5 mA peak, and a sweep with the capacitor tied straight to the core pin would not show it.
+     - moderate
+     - The capacitor is drawn under the core's bottom rail, and its top plate rises on TopMetal1 to the icmp track over the drain column of the diode XMb. The extracted core holds it, so the sweep hits icmp with it in place.
+     - make sweep on the extracted core (doc/upset_sweep.md).
+   * - U3
+     - With about 1.2 pF in all, a hit still drops icmp by 83 mV and the tail stays below half its current for 4 to 5 ns. Runs at tt and ss_cold alone might miss a corner where the margin is thin.
+     - moderate
+     - 1 pF was kept, because 0.5 pF already removed every window in scratch runs.
+     - Scratch runs outside CI (SWEEP_NODES=icmp, both polarities) at tt, ss_cold, ss_hot and ff_cold in both modes found no upset on icmp at any hit time. make sweep repeats tt and ss_cold.
+   * - U4
+     - A hit on a p+ drain of the bias mirror raises icmp by about 83 mV and the tail current about three times for a few ns, and the sweep counted only the core's diffusions.
+     - moderate
+     - The sweep hits icmp in both polarities.
+     - make sweep (doc/upset_sweep.md) and the scratch runs of U3.
+   * - U5
+     - icmp takes about 47 ns to settle from 0 V at ss_cold, which adds to the bias start-up time.
+     - minor
+     - None needed. The comparator current settles 51 ns after cmp_en rises at tt (model_params), well inside the 312.5 ns lead of slow mode, and the tail settles inside the bias_startup row.
+     - bias_startup, wakeup and conversion in both modes.
+   * - U6
+     - The gate capacitance already on icmp is nearer 0.2 pF than 0.1 pF.
+     - minor
+     - The numbers of the change use 1.2 pF in all. The switch that pulls icmp down discharges it in an estimated 1.2 to 2.4 ns, and MIM leakage leaves the power-down current as it was.
+     - powerdown.

@@ -5,6 +5,10 @@
 XMb icmp icmp vss vss sg13_lv_nmos w=4u l=1u ng=2
 XMt tail icmp vss vss sg13_lv_nmos w=30u l=1u ng=15
 
+* 1 pF on icmp, so a 0.1 pC hit moves it by 0.1 V and the tail keeps running.
+* it sits in the core, not the bias, so it returns to the tail's own vss with no route to the tail gate
+XCicmp icmp vss cap_cmim w=25.5u l=25.5u
+
 * input pair, 9 um2 each; longer would load the storage nodes past the tau+ budget
 XM1 sp inp tail vss sg13_lv_nmos w=12u l=0.75u ng=3
 XM2 sn inn tail vss sg13_lv_nmos w=12u l=0.75u ng=3

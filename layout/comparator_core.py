@@ -557,11 +557,14 @@ def draw(netlist, gds, png=None):
     # extent
     caps = {slot.name: (slot.col + slot.count // 2) * GRID + GRID // 2
             for slot in rows["hold"].slots if slot.name in parts and parts[slot.name].model == "cap_cmim"}
+    hung = {name: part for name, part in parts.items() if part.model == "cap_cmim" and name not in caps}
     reach = max(nanometres(parts[name].size["w"]) // 2 + 600 for name in caps)
     starts = [slot.col * GRID for row in rows.values() for slot in row.slots]
     starts += [x - reach for x in caps.values()]
+    starts += [-nanometres(part.size["w"]) // 2 - 600 for part in hung.values()]
     ends = [(slot.col + slot.count) * GRID for row in rows.values() for slot in row.slots]
     ends += [x + reach for x in caps.values()]
+    ends += [nanometres(part.size["w"]) // 2 + 600 for part in hung.values()]
     left, right = min(starts) - 2 * GRID, max(ends) + 2 * GRID
 
     # substrate and n-well tie rails
@@ -593,14 +596,39 @@ def draw(netlist, gds, png=None):
         wiring.append(Terminal(top_net, x, y, "m5", ["sr"]))
     canvas.box("m5", left, base - 600, right, base - 100)
 
+    # the icmp capacitor below the bottom rail, its top plate taken up to the track over a drain column
+    # of the icmp diode, so that a hit there sees the capacitor through no wire
+    floor = min(low for _, low, _ in rails) - 600
+    for name, part in hung.items():
+        width, length = nanometres(part.size["w"]), nanometres(part.size["l"])
+        top_net, bottom_net = part.nets
+        if bottom_net != "vss" or top_net not in tracks["bias"]:
+            raise ValueError(f"{name}: only a capacitor from a bias-channel net to vss is drawn below the rail")
+        drops = [terminal.x for terminal in wiring if terminal.net == top_net and "bias" in terminal.channels]
+        x = min(drops, key=abs)
+        if abs(x) + 820 > width // 2 - 150:
+            raise ValueError(f"{name}: the nearest {top_net} column lies beyond the top plate")
+        canvas.place(canvas.pcell("cmim", w=f"{width / 1000:g}u", l=f"{length / 1000:g}u"),
+                     db.Trans(-width // 2, floor - length))
+        y = min(tracks["bias"][top_net])
+        canvas.box("tm1", x - 820, floor - 980, x + 820, y + 630)
+        canvas.square("topvia1", x, y, 210)
+        canvas.square("m5", x, y, 310)
+        wiring.append(Terminal(top_net, x, y, "m5", ["bias"]))
+    if hung:
+        canvas.box("m5", left, floor + 100, right, floor + 600)
+
     # vss rails joined at the left edge, vdd rails at the right
     for x, net, end in ((left, "vss", base - 350), (right - GRID, "vdd", None)):
         lows = [low for name, low, _ in rails if name == net]
-        canvas.box("m2", x, min(lows) + 100, x + GRID, (end or max(lows) + RAIL - 100) + (HALF if end else 0))
+        start = floor + 350 - REACH if hung and end else min(lows) + 100
+        canvas.box("m2", x, start, x + GRID, (end or max(lows) + RAIL - 100) + (HALF if end else 0))
         for low in lows:
             canvas.stack(x + GRID // 2, low + RAIL // 2, "m1", "m2")
         if end:
             canvas.stack(x + GRID // 2, end, "m2", "m5", below=REACH)
+        if hung and end:
+            canvas.stack(x + GRID // 2, floor + 350, "m2", "m5", below=REACH, above=REACH)
 
     # buses along the outer side of rows
     for (name, net), xs in buses.items():

@@ -143,8 +143,10 @@ def comparator_decisions(corner):
             "save xfix.strobe xfix.phi1b xfix.phi2 xfix.x1.sp xfix.x1.sn xfix.x1.lp xfix.x1.ln xfix.x1.qp xfix.x1.qn"
             " i(vddc)",
             f"tran 5p {t_stop:.6e} 0 1n",
-            # while tracking the core's supply carries the tail current and nothing else
-            f"meas tran i_core avg i(vddc) from={corner.strobe_at - 2e-9:.6e} to={corner.strobe_at - 0.1e-9:.6e}",
+            # while tracking the core's supply carries the tail current and nothing else.
+            # in slow mode the step grows to 1 ns before the strobe, so the average spans 20 ns there
+            f"meas tran i_core avg i(vddc) from={corner.strobe_at - (2e-9 if corner.fast else 20e-9):.6e}"
+            f" to={corner.strobe_at - 0.1e-9:.6e}",
             'echo "tail = $&i_core"',
             f"meas tran t_strobe when v(xfix.strobe)={half} rise=1",
             f"meas tran t_edge when v(xfix.phi1b)={half} rise=1",

@@ -89,18 +89,33 @@ def test_scan_times_with_swapped_events_fail():
         scan_times(dict(EVENTS, take=EVENTS["track"]))
 
 
-def test_polarities_follow_the_core_netlist():
+def diffusions(cell, nets=None):
     # drains and sources of nmos are n+ (down), of pmos p+ in an n-well (up)
-    collected = {}
-    with open(os.path.join(HERE, "..", "ip", "comparator_core.spice")) as handle:
+    collected, ports = {}, []
+    with open(os.path.join(HERE, "..", "ip", f"{cell}.spice")) as handle:
         for line in handle:
             fields = line.split()
+            if fields and fields[0].lower() == ".subckt":
+                ports = fields[2:]
             if not fields or not fields[0].upper().startswith("XM"):
                 continue
             drain, _, source = fields[1:4]
             polarity = "down" if "nmos" in fields[5] else "up"
             for node in (drain, source):
-                collected.setdefault(node, set()).add(polarity)
+                if nets is None or node in nets:
+                    collected.setdefault(node, set()).add(polarity)
+    return collected, ports
+
+
+def test_polarities_follow_the_core_netlist():
+    collected, core_ports = diffusions("comparator_core")
+
+    # the bias block's diffusions on a net that it shares with the core
+    _, bias_ports = diffusions("bias")
+    shared = set(core_ports) & set(bias_ports) - {"vdd", "vss"}
+    for node, polarities in diffusions("bias", shared)[0].items():
+        collected.setdefault(node, set()).update(polarities)
+
     for node, (polarities, _) in NODES.items():
         assert set(polarities) == collected[node], node
     for node in set(collected) - set(NODES):
@@ -350,3 +365,11 @@ def test_garbled_plates_fail_and_are_written_down(tmp_path, no_model):
     text = output.read_text()
     assert "The whole-conversion runs with hits on the top plates failed" in text
     assert "| top plates |" in text
+
+
+def test_table_refuses_a_garbled_job_count(tmp_path):
+    output = str(tmp_path / "table.md")
+    for count in ("two", "0", ""):
+        with pytest.raises(upset_table.TableError):
+            upset_table.main(["upset_table.py", str(tmp_path), output, "--wall", "10", "--jobs", count])
+    assert not os.path.exists(output)

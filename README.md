@@ -47,16 +47,16 @@ The figures below come from the whole sign-off run that `make test` made on 2026
 | core_decision: drawn core alone (comparator_core.toml) | at most 3 ns | 1.13 ns | ss_hot | extracted |
 | layout_lub, layout_wide_space: project rule script (comparator_core.toml) | 0 | 0 | | drawn core |
 
-The supply figure leaves out the logic, which runs as RTL and draws nothing in the simulation. The stock flow's power report gives the logic 31.2 uA at 16 MHz and tt (`flow` bench, same run), so the converter draws 235.3 uA in all at tt in fast mode. The SNDR stretch row is missed. The comparator's noise estimate is 0.70 mV referred to the input, twice the plan's 0.35 mV, because the attenuation capacitor that keeps the top plates inside the rails scales the signal at the comparator by 0.587, and 59 dB would need about 0.4 mV. The recorded upset sweep (`doc/upset_sweep.md`) keeps every storage node within 1.37 ns, but a 0.1 pC hit that pulls the tail reference icmp down upsets the decision within up to 3.23 ns at ss_cold. That node has no decoupling yet, and the item is open in `signoff/pending`. The comparator rows were also run on the core's schematic, which carries no wire loads now that the core is drawn (`signoff sim signoff/skolatchsar.toml set_window comparator_speed comparator_offset --schematic`, 2026-12-24):
+The supply figure leaves out the logic, which runs as RTL and draws nothing in the simulation. The stock flow's power report gives the logic 31.2 uA at 16 MHz and tt (`flow` bench, same run), so the converter draws 235.3 uA in all at tt in fast mode. The SNDR stretch row is missed. The comparator's noise estimate is 0.70 mV referred to the input, twice the plan's 0.35 mV, because the attenuation capacitor that keeps the top plates inside the rails scales the signal at the comparator by 0.587, and 59 dB would need about 0.4 mV. The recorded upset sweep (`doc/upset_sweep.md`) keeps every node of the core within 1.37 ns. The tail reference icmp carries 1 pF inside the core, and no hit on it upsets the decision in either polarity. The comparator rows were also run on the core's schematic, which carries no wire loads now that the core is drawn (`signoff sim signoff/skolatchsar.toml set_window comparator_speed comparator_offset --schematic`, 2026-12-24, with the icmp capacitor):
 
 | Row | Extracted (make test) | Schematic (--schematic run) |
 |---|---|---|
 | decision_time, worst | 1.48 ns (ss_hot) | 1.44 ns (ss_hot) |
-| critical_time, worst | 1.40 ns (ss_hot) | 1.35 ns (ss_hot) |
-| offset_sigma, tt | 3.35 mV | 2.53 mV |
-| offset_sigma_ss_cold | 3.12 mV | 2.53 mV |
+| critical_time, worst | 1.40 ns (ss_hot) | 1.36 ns (ss_hot) |
+| offset_sigma, tt | 3.35 mV | 3.29 mV |
+| offset_sigma_ss_cold | 3.12 mV | 3.29 mV |
 
-The extracted offset is higher. A likely cause, not isolated by a run of its own, is that the storage-node wiring lowers the preamplifier's gain ahead of the second latch, so that the second latch's mismatch counts for more. The same `make test` run printed these comparator figures (comparator_speed, fast mode, extracted core):
+A sigma from 30 samples has a standard error of about 13%. Adding the icmp capacitor moved the schematic figure from 2.53 to 3.29 mV without changing any DC condition, so the gap between schematic and extracted offset is not read as an effect of the wiring. The same `make test` run printed these comparator figures (comparator_speed, fast mode, extracted core):
 
 | Corner | tau+ | tau- | Decision | Storage-node common mode | Core current | Reference icmp |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The extracted offset is higher. A likely cause, not isolated by a run of its own
 | ss_cold | 62 ps | 123 ps | 1.38 ns | 0.481 V | 143.7 uA | 17.9 uA |
 | ff_cold | 53 ps | 88 ps | 0.77 ns | 0.834 V | 188.2 uA | 21.2 uA |
 
-The comparator reference holds within 9% of tt at ss_cold, and bias_startup prints it against temperature at each process (17.9, 17.7 and 18.0 uA at -40, 27 and 105 C for ss; 19.3, 19.5 and 20.1 uA for tt; 21.2, 21.6 and 22.8 uA for ff). The drawn core measures 48.2 um by 58.0 um (2795 um2), and its extracted wiring adds 6.2 fF to sp and sn, 4.1 fF to lp and ln, 3.4 fF to ap and an and 8.8 fF to qp and qn. Runs at the crossings of the specification's ranges are recorded in `doc/crossings.md`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value, the upset-window table and the model's figures.
+The comparator reference holds within 9% of tt at ss_cold, and bias_startup prints it against temperature at each process (17.9, 17.7 and 18.0 uA at -40, 27 and 105 C for ss; 19.3, 19.5 and 20.1 uA for tt; 21.2, 21.6 and 22.8 uA for ff). The drawn core measures 48.2 um by 84.7 um (4081 um2), of which the 1 pF capacitor on icmp below the bottom rail takes about a third, and its extracted wiring adds 6.2 fF to sp and sn, 4.1 fF to lp and ln, 3.4 fF to ap and an and 8.8 fF to qp and qn. Runs at the crossings of the specification's ranges are recorded in `doc/crossings.md`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value, the upset-window table and the model's figures.
 
 ## Getting started
 

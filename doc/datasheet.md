@@ -1,6 +1,6 @@
 # SkoLatchSAR 10-bit SAR ADC
 
-SkoLatchSAR is a 10-bit differential successive-approximation ADC macro for IHP SG13G2, built on sg13_lv devices at 1.2 V for the housekeeping chip of a satellite. It converts at 1 MS/s in fast mode and at 125 kS/s in slow mode from one 16 MHz clock, with a 1.8 V differential full scale from a 0.9 V reference (LSB 1.758 mV). The comparator is sized for a short single-event upset window. A 0.1 pC hit on a latch storage node at a 17.6 mV input flips a decision only within a window of at most 1.4 ns around the regeneration-to-latch edge, at every corner. The tail reference node is more sensitive, as the section on single-event upsets shows. A power-down pin stops every block and the logic's clock.
+SkoLatchSAR is a 10-bit differential successive-approximation ADC macro for IHP SG13G2, built on sg13_lv devices at 1.2 V for the housekeeping chip of a satellite. It converts at 1 MS/s in fast mode and at 125 kS/s in slow mode from one 16 MHz clock, with a 1.8 V differential full scale from a 0.9 V reference (LSB 1.758 mV). The comparator is sized for a short single-event upset window. A 0.1 pC hit on a latch storage node at a 17.6 mV input flips a decision only within a window of at most 1.4 ns around the regeneration-to-latch edge, at every corner, and a 1 pF capacitor on the tail reference keeps a hit there from flipping it at all. A power-down pin stops every block and the logic's clock.
 
 The converter samples on the bottom plates of a binary-weighted cap_cmim DAC, one per side, and resolves each bit with a preamplifier and a regenerative second latch that are clocked without overlap. The SAR logic is synthesisable SystemVerilog. A real-number SystemVerilog model with the same pins runs the same logic for chip-level simulation.
 
@@ -75,7 +75,7 @@ rst_n clears the logic asynchronously, including data. While pd is high the bias
 | temperature | -40 to 105 C |
 | sampling capacitance | 2.39 pF array and 1.68 pF attenuation capacitor on each side (tt block run of the model's parameters) |
 | supply current, tt, fast mode | 204.1 uA analog (vdd and vref) and 31.2 uA logic from the flow's power report, 235.3 uA in all |
-| comparator core area | 48.2 um by 58.0 um |
+| comparator core area | 48.2 um by 84.7 um |
 | logic area | 4805 um2 of standard cells |
 
 The table below holds every row of the specification and of the project at the corners where the row runs (tt, ss_hot, ss_cold, ff_cold, each mode where the row has both). Min and Max are the least and greatest value over those runs, and Typ is the tt value, or the mean of the two modes at tt. "Extracted core" means that the comparator core is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads.
@@ -116,16 +116,15 @@ The critical time is the widest window of hit times in which a 0.1 pC double-exp
 
 | Node | tt, fast | ss_cold, fast | tt, slow | ss_cold, slow |
 |---|---|---|---|---|
-| sp, sn (preamplifier) | 1.13 ns | 1.37 ns | 1.13 ns | 1.37 ns |
+| sp, sn (preamplifier) | 1.13 ns | 1.37 ns | 1.12 ns | 1.36 ns |
 | lp, ln (second latch) | 0.80 ns | 0.98 ns | 0.79 ns | 0.97 ns |
 | ap, an (second latch inputs) | 0.64 ns | 0.76 ns | 0.63 ns | 0.75 ns |
-| qp, qn, wp, wn, vsw, t2, tail | no upset | no upset | no upset | no upset |
+| qp, qn, wp, wn, vsw, t2, tail, icmp | no upset | no upset | no upset | no upset |
 | outp, outn (output buffer) | 0.18 ns | 0.34 ns | 0.18 ns | 0.34 ns |
-| icmp (tail reference gate) | 2.48 ns | 3.23 ns | 2.46 ns | 3.19 ns |
 
 These are the widest windows of the recorded sweep (`make sweep`, 2026-12-24), on the extracted core with the bias and phase generator as schematics. The sign-off row (critical time at most 2 ns on the storage nodes) reaches 1.40 ns at ss_hot. The output buffer is upset only within about 0.3 ns before the clock edge at which the logic takes the decision.
 
-A hit that pulls icmp down starves the tail for up to 3.2 ns before the phi1 edge, so the preamplifier gains too little before regeneration and the decision can flip. This node is outside the storage nodes that the specification's row covers, and its window exceeds 2 ns at both corners in both modes. Capacitance on icmp would lower the step that 0.1 pC causes there, and the core has none beyond its devices and wiring, so a chip that needs a short window on every node must add it.
+The tail reference icmp carries 1 pF of cap_cmim inside the core, so a 0.1 pC hit moves it by about 80 mV and the tail keeps running. icmp is hit in both polarities, because it also carries the p+ drains of the bias mirror. Without the capacitor a hit that pulled icmp down starved the tail and flipped decisions within 3.2 ns at ss_cold. Runs outside the recorded sweep (`SWEEP_NODES=icmp`, 2026-12-24) found no upset on icmp at ss_hot and ff_cold either.
 
 A hit on a top plate or on the drains of its switch acts as an input step rather than as a flipped decision. At 0.1 pC it moves the differential top-plate voltage by about 24 mV, which imitates an input of about 24 LSB. A hit during sampling or before the first decision gives a code error of 24 LSB, and later hits err by the weight of the bits still to be decided (7 LSB after five bits, 1 LSB after nine).
 
@@ -175,7 +174,7 @@ The SNDR comes from a 4096-point record of a near-Nyquist sine (2039 cycles, 0.5
 
 All three are printed by the `model` bench of `make test` on 2026-12-24.
 
-The comparator noise is the largest term. Its estimate from `.noise` is 0.41 mV at the comparator, or 0.70 mV referred to the input through the top-plate attenuation. Two seeded transient runs of the extracted core give 0.366 mV (standard error 0.014 mV) by a probit fit of their decisions, 11% below the estimate ([noise_probit.md](noise_probit.md), `make probit`). The estimate is kept in the model, so its SNDR errs low, and the residual offsets of the two seeds suggest that the fit's standard error is too small. With `+ideal` (no mismatch, noise or tracking delay) the same record gives 61.6 dB, and without the comparator noise alone 61.1 dB (model runs at tt, seed 1, 2026-12-24, before a correction of the tracking delay that moved the full model's figure by 0.1 dB). The stretch figure of 59 dB is not met. It would need the input-referred comparator noise at about 0.4 mV, which the attenuation capacitor that keeps the top plates inside the rails makes 1.7 times harder to reach.
+The comparator noise is the largest term. Its estimate from `.noise` is 0.41 mV at the comparator, or 0.70 mV referred to the input through the top-plate attenuation. Two seeded transient runs of the extracted core, made before the 1 pF capacitor was added on icmp, give 0.366 mV (standard error 0.014 mV) by a probit fit of their decisions, 11% below the estimate ([noise_probit.md](noise_probit.md), `make probit`). The estimate is kept in the model, so its SNDR errs low, and the residual offsets of the two seeds suggest that the fit's standard error is too small. With `+ideal` (no mismatch, noise or tracking delay) the same record gives 61.6 dB, and without the comparator noise alone 61.1 dB (model runs at tt, seed 1, 2026-12-24, before a correction of the tracking delay that moved the full model's figure by 0.1 dB). The stretch figure of 59 dB is not met. It would need the input-referred comparator noise at about 0.4 mV, which the attenuation capacitor that keeps the top plates inside the rails makes 1.7 times harder to reach.
 
 ![model spectrum](model_spectrum.png)
 
@@ -211,7 +210,7 @@ These figures come from the `flow` bench of `make test` on 2026-12-24. The logic
 
 ## Layout
 
-The comparator core is drawn by `layout/comparator_core.py` with klayout.db and the kit's PCells (`make layout`). The input pair is common-centroid with dummies, the loads and both latches are mirrored about one axis, and every storage net is labelled so that benches can inject into it after extraction. The core measures 48.2 um by 58.0 um (2795 um2) and passes the kit's DRC and LVS in `signoff/comparator_core.toml`. Its extracted wiring adds 6.2 fF to sp and sn, 4.1 fF to lp and ln, 3.4 fF to ap and an and 8.8 fF to qp and qn. The other blocks are not drawn yet and are simulated as schematics with estimated wire loads.
+The comparator core is drawn by `layout/comparator_core.py` with klayout.db and the kit's PCells (`make layout`). The input pair is common-centroid with dummies, the loads and both latches are mirrored about one axis, and every storage net is labelled so that benches can inject into it after extraction. A 1 pF cap_cmim on icmp lies below the bottom vss rail, and its top plate rises on TopMetal1 to the icmp track above a drain column of the diode XMb. The core measures 48.2 um by 84.7 um (4081 um2) and passes the kit's DRC and LVS in `signoff/comparator_core.toml`. Its extracted wiring adds 6.2 fF to sp and sn, 4.1 fF to lp and ln, 3.4 fF to ap and an and 8.8 fF to qp and qn. The other blocks are not drawn yet and are simulated as schematics with estimated wire loads.
 
 ![comparator core layout](comparator_core_layout.png)
 

@@ -110,4 +110,6 @@ Each note gives what failed in simulation or in the layout checks, its cause and
 
 **Probit levels too far apart.** The first input levels were 0.3 mV apart with 48 decisions each, the outer levels gave all zeros or all ones, and the standard error was 9%. The levels are now 0.2 mV apart with 96 decisions each (5.5%).
 
-**Tail reference upset window of 3.2 ns.** The sweep found that a 0.1 pC hit pulling icmp down upsets the decision within 2.5 ns at tt and 3.2 ns at ss_cold. icmp falls from 0.42 V to below 0 V and is still at 0.29 V 3 ns later, the tail current stops, and the SR latch keeps the previous decision. Decoupling on icmp is the likely fix and has not been simulated yet, so the item is open in `signoff/pending`.
+**Tail reference upset window of 3.2 ns.** The sweep found that a 0.1 pC hit pulling icmp down upsets the decision within 2.5 ns at tt and 3.2 ns at ss_cold. icmp falls from 0.42 V to below 0 V and is still at 0.29 V 3 ns later, the tail current stops, and the SR latch keeps the previous decision. The core now carries 1 pF of cap_cmim from icmp to its own vss, drawn below its bottom rail, so 0.1 pC moves icmp by about 0.1 V. Scratch runs with 0.5 to 4 pF on the extracted core found no upset on icmp, and the recorded sweep with 1 pF finds none in either polarity.
+
+**Core current average over one time point.** With 1 pF on icmp the slow-mode run at ss_cold took 1 ns steps in the idle stretch before the strobe, so the 2 ns average of the core current held a single point and ngspice refused it. The model's parameter run now averages over 20 ns in slow mode. The model run of `make sweep` at ss_cold in slow mode was repeated with the fix.

@@ -12,14 +12,14 @@ Hit times run from the clock edge that starts tracking to the edge where the log
 
 ## Runs
 
-The sweep was run by `make sweep`, which runs `signoff sim tests/cases/upset_sweep.toml upset_sweep --corner CORNER --at fast=MODE` for each row, two at a time. The whole target took 2.0 hours of wall time on two cores.
+The sweep was run by `make sweep`, which runs `signoff sim tests/cases/upset_sweep.toml upset_sweep --corner CORNER --at fast=MODE` for each row, 5 at a time. The whole target took 0.7 hours of wall time.
 
 | Corner | Mode | Date | Hit runs | Minutes | phi1 edge after the strobe | phi2 pulse from the phi1 edge |
 |---|---|---|---|---|---|---|
-| tt | fast | 2026-12-24 | 1336 | 56.6 | 171 ps | +0.127 to +2.264 ns |
-| ss_cold | fast | 2026-12-24 | 1336 | 56.8 | 256 ps | +0.201 to +2.518 ns |
-| tt | slow | 2026-12-24 | 1336 | 53.7 | 171 ps | +0.127 to +2.264 ns |
-| ss_cold | slow | 2026-12-24 | 1336 | 53.6 | 256 ps | +0.202 to +2.519 ns |
+| tt | fast | 2026-12-24 | 1346 | 41.7 | 171 ps | +0.127 to +2.264 ns |
+| ss_cold | fast | 2026-12-24 | 1346 | 43.0 | 256 ps | +0.201 to +2.518 ns |
+| tt | slow | 2026-12-24 | 1346 | 39.8 | 171 ps | +0.127 to +2.264 ns |
+| ss_cold | slow | 2026-12-24 | 1346 | 42.0 | 256 ps | +0.202 to +2.519 ns |
 
 ## Widest windows
 
@@ -27,12 +27,12 @@ The specification's critical-time row (2 ns) is found on the storage nodes of bo
 
 | Corner | Mode | Storage nodes | Width (ns) | Any node | Window (ns) | Width (ns) |
 |---|---|---|---|---|---|---|
-| tt | fast | sp up +17.6 mV | 1.128 | icmp down +17.6 mV | -2.574 to -0.095 | 2.479 |
-| ss_cold | fast | sp up +17.6 mV | 1.366 | icmp down +17.6 mV | -3.252 to -0.023 | 3.229 |
-| tt | slow | sp up +17.6 mV | 1.125 | icmp down +17.6 mV | -2.559 to -0.102 | 2.458 |
-| ss_cold | slow | sp up +17.6 mV | 1.366 | icmp down +17.6 mV | -3.219 to -0.030 | 3.190 |
+| tt | fast | sp up +17.6 mV | 1.128 | sp up +17.6 mV | -0.695 to +0.433 | 1.128 |
+| ss_cold | fast | sp up +17.6 mV | 1.366 | sp up +17.6 mV | -0.742 to +0.623 | 1.366 |
+| tt | slow | sp up +17.6 mV | 1.122 | sp up +17.6 mV | -0.695 to +0.427 | 1.122 |
+| ss_cold | slow | sp up +17.6 mV | 1.363 | sp up +17.6 mV | -0.742 to +0.620 | 1.363 |
 
-Windows wider than 2 ns: icmp down +17.6 mV (tt fast, 2.48 ns), icmp down -17.6 mV (tt fast, 2.48 ns), icmp down +17.6 mV (ss_cold fast, 3.23 ns), icmp down -17.6 mV (ss_cold fast, 3.20 ns), icmp down +17.6 mV (tt slow, 2.46 ns), icmp down -17.6 mV (tt slow, 2.45 ns), icmp down +17.6 mV (ss_cold slow, 3.19 ns), icmp down -17.6 mV (ss_cold slow, 3.18 ns).
+No window is wider than 2 ns.
 
 ## Nodes and polarities
 
@@ -47,7 +47,7 @@ Windows wider than 2 ns: icmp down +17.6 mV (tt fast, 2.48 ns), icmp down -17.6 
 | vsw | p+ XMs XMd1 XMd2 | up |
 | t2 | p+ XMt2a XMip XMin | up |
 | tail | n+ XMt XM1 XM2 | down |
-| icmp | n+ XMb | down |
+| icmp | n+ XMb, p+ bias XM5a-e | down, up |
 | wp | n+ XMwp XMwpe | down |
 | wn | n+ XMwn XMwne | down |
 | qp | n+ XMwn XMhn1, p+ XMhp1 | down, up |
@@ -55,7 +55,7 @@ Windows wider than 2 ns: icmp down +17.6 mV (tt fast, 2.48 ns), icmp down -17.6 
 | outp | n+ XMon, p+ XMop | down, up |
 | outn | n+ XMnn2, p+ XMnp2 | down, up |
 
-Only the core's own diffusions are counted. The icmp net also carries the p+ drains of the bias block's mirror (XM5a to XM5e), and an up hit on icmp is not part of this sweep.
+The core's own diffusions are counted, and on icmp also the p+ drains of the bias block's mirror (XM5a to XM5e), which share the net.
 
 ## Windows
 
@@ -65,16 +65,14 @@ The model window is that of the real-number model for the same hit, with the com
 
 | Node | Polarity | Input | Mode | Corner | Window from the phi1 edge (ns) | Width (ns) | Model window (ns) |
 |---|---|---|---|---|---|---|---|
-| sp | down | -17.6 mV | fast | tt | -0.592 to +0.389 | 0.981 | -0.736 to +0.323 |
-| sp | up | +17.6 mV | fast | tt | -0.695 to +0.433 | 1.128 | -0.736 to +0.323 |
-| sn | down | +17.6 mV | fast | tt | -0.592 to +0.392 | 0.984 | -0.736 to +0.323 |
-| sn | up | -17.6 mV | fast | tt | -0.692 to +0.433 | 1.125 | -0.736 to +0.323 |
+| sp | down | -17.6 mV | fast | tt | -0.592 to +0.389 | 0.981 | -0.736 to +0.320 |
+| sp | up | +17.6 mV | fast | tt | -0.695 to +0.433 | 1.128 | -0.736 to +0.320 |
+| sn | down | +17.6 mV | fast | tt | -0.592 to +0.389 | 0.981 | -0.736 to +0.320 |
+| sn | up | -17.6 mV | fast | tt | -0.692 to +0.430 | 1.122 | -0.736 to +0.320 |
 | lp | up | -17.6 mV | fast | tt | -0.327 to +0.464 | 0.791 | not covered |
 | ln | up | +17.6 mV | fast | tt | -0.330 to +0.467 | 0.797 | not covered |
-| ap | up | -17.6 mV | fast | tt | -0.227 to +0.414 | 0.641 | not covered |
+| ap | up | -17.6 mV | fast | tt | -0.227 to +0.411 | 0.637 | not covered |
 | an | up | +17.6 mV | fast | tt | -0.230 to +0.414 | 0.644 | not covered |
-| icmp | down | +17.6 mV | fast | tt | -2.574 to -0.095 | 2.479 | not covered |
-| icmp | down | -17.6 mV | fast | tt | -2.574 to -0.095 | 2.479 | not covered |
 | outp | down | +17.6 mV | fast | tt | +30.876 to +31.053 | 0.177 | not covered |
 | outp | up | -17.6 mV | fast | tt | +30.911 to +31.049 | 0.138 | not covered |
 | outn | down | -17.6 mV | fast | tt | +30.876 to +31.053 | 0.177 | not covered |
@@ -82,41 +80,35 @@ The model window is that of the real-number model for the same hit, with the com
 | sp | down | -17.6 mV | fast | ss_cold | -0.567 to +0.558 | 1.125 | -0.702 to +0.427 |
 | sp | up | +17.6 mV | fast | ss_cold | -0.742 to +0.623 | 1.366 | -0.702 to +0.427 |
 | sn | down | +17.6 mV | fast | ss_cold | -0.567 to +0.561 | 1.128 | -0.702 to +0.427 |
-| sn | up | -17.6 mV | fast | ss_cold | -0.739 to +0.620 | 1.359 | -0.702 to +0.427 |
-| lp | up | -17.6 mV | fast | ss_cold | -0.286 to +0.686 | 0.972 | not covered |
+| sn | up | -17.6 mV | fast | ss_cold | -0.742 to +0.620 | 1.362 | -0.702 to +0.427 |
+| lp | up | -17.6 mV | fast | ss_cold | -0.286 to +0.683 | 0.969 | not covered |
 | ln | up | +17.6 mV | fast | ss_cold | -0.289 to +0.689 | 0.978 | not covered |
-| ap | up | -17.6 mV | fast | ss_cold | -0.161 to +0.592 | 0.753 | not covered |
+| ap | up | -17.6 mV | fast | ss_cold | -0.161 to +0.589 | 0.750 | not covered |
 | an | up | +17.6 mV | fast | ss_cold | -0.161 to +0.595 | 0.756 | not covered |
-| icmp | down | +17.6 mV | fast | ss_cold | -3.252 to -0.023 | 3.229 | not covered |
-| icmp | down | -17.6 mV | fast | ss_cold | -3.224 to -0.023 | 3.201 | not covered |
 | outp | down | +17.6 mV | fast | ss_cold | +30.635 to +30.973 | 0.338 | not covered |
 | outp | up | -17.6 mV | fast | ss_cold | +30.631 to +30.968 | 0.338 | not covered |
 | outn | down | -17.6 mV | fast | ss_cold | +30.635 to +30.973 | 0.338 | not covered |
 | outn | up | +17.6 mV | fast | ss_cold | +30.631 to +30.968 | 0.338 | not covered |
 | sp | down | -17.6 mV | slow | tt | -0.592 to +0.386 | 0.978 | -0.736 to +0.320 |
-| sp | up | +17.6 mV | slow | tt | -0.695 to +0.430 | 1.125 | -0.736 to +0.320 |
-| sn | down | +17.6 mV | slow | tt | -0.595 to +0.389 | 0.984 | -0.736 to +0.320 |
+| sp | up | +17.6 mV | slow | tt | -0.695 to +0.427 | 1.122 | -0.736 to +0.320 |
+| sn | down | +17.6 mV | slow | tt | -0.595 to +0.386 | 0.981 | -0.736 to +0.320 |
 | sn | up | -17.6 mV | slow | tt | -0.695 to +0.427 | 1.122 | -0.736 to +0.320 |
 | lp | up | -17.6 mV | slow | tt | -0.323 to +0.461 | 0.784 | not covered |
 | ln | up | +17.6 mV | slow | tt | -0.327 to +0.464 | 0.791 | not covered |
 | ap | up | -17.6 mV | slow | tt | -0.220 to +0.408 | 0.628 | not covered |
 | an | up | +17.6 mV | slow | tt | -0.223 to +0.411 | 0.634 | not covered |
-| icmp | down | +17.6 mV | slow | tt | -2.559 to -0.102 | 2.458 | not covered |
-| icmp | down | -17.6 mV | slow | tt | -2.551 to -0.102 | 2.450 | not covered |
 | outp | down | +17.6 mV | slow | tt | +30.876 to +31.053 | 0.177 | not covered |
 | outp | up | -17.6 mV | slow | tt | +30.911 to +31.049 | 0.138 | not covered |
 | outn | down | -17.6 mV | slow | tt | +30.876 to +31.053 | 0.177 | not covered |
 | outn | up | +17.6 mV | slow | tt | +30.907 to +31.049 | 0.142 | not covered |
-| sp | down | -17.6 mV | slow | ss_cold | -0.567 to +0.558 | 1.125 | -0.702 to +0.423 |
-| sp | up | +17.6 mV | slow | ss_cold | -0.742 to +0.623 | 1.366 | -0.702 to +0.423 |
-| sn | down | +17.6 mV | slow | ss_cold | -0.567 to +0.561 | 1.128 | -0.702 to +0.423 |
-| sn | up | -17.6 mV | slow | ss_cold | -0.739 to +0.620 | 1.359 | -0.702 to +0.423 |
+| sp | down | -17.6 mV | slow | ss_cold | -0.567 to +0.555 | 1.122 | -0.702 to +0.423 |
+| sp | up | +17.6 mV | slow | ss_cold | -0.742 to +0.620 | 1.363 | -0.702 to +0.423 |
+| sn | down | +17.6 mV | slow | ss_cold | -0.567 to +0.558 | 1.125 | -0.702 to +0.423 |
+| sn | up | -17.6 mV | slow | ss_cold | -0.742 to +0.617 | 1.359 | -0.702 to +0.423 |
 | lp | up | -17.6 mV | slow | ss_cold | -0.283 to +0.683 | 0.966 | not covered |
 | ln | up | +17.6 mV | slow | ss_cold | -0.286 to +0.686 | 0.972 | not covered |
 | ap | up | -17.6 mV | slow | ss_cold | -0.155 to +0.589 | 0.744 | not covered |
-| an | up | +17.6 mV | slow | ss_cold | -0.158 to +0.592 | 0.750 | not covered |
-| icmp | down | +17.6 mV | slow | ss_cold | -3.219 to -0.030 | 3.190 | not covered |
-| icmp | down | -17.6 mV | slow | ss_cold | -3.214 to -0.030 | 3.184 | not covered |
+| an | up | +17.6 mV | slow | ss_cold | -0.155 to +0.592 | 0.747 | not covered |
 | outp | down | +17.6 mV | slow | ss_cold | +30.635 to +30.973 | 0.338 | not covered |
 | outp | up | -17.6 mV | slow | ss_cold | +30.631 to +30.969 | 0.338 | not covered |
 | outn | down | -17.6 mV | slow | ss_cold | +30.635 to +30.973 | 0.338 | not covered |
@@ -150,6 +142,10 @@ These combinations kept the right decision at every scanned hit time.
 | t2 | up | -17.6 mV | tt fast, ss_cold fast, tt slow, ss_cold slow |
 | tail | down | +17.6 mV | tt fast, ss_cold fast, tt slow, ss_cold slow |
 | tail | down | -17.6 mV | tt fast, ss_cold fast, tt slow, ss_cold slow |
+| icmp | down | +17.6 mV | tt fast, ss_cold fast, tt slow, ss_cold slow |
+| icmp | down | -17.6 mV | tt fast, ss_cold fast, tt slow, ss_cold slow |
+| icmp | up | +17.6 mV | tt fast, ss_cold fast, tt slow, ss_cold slow |
+| icmp | up | -17.6 mV | tt fast, ss_cold fast, tt slow, ss_cold slow |
 | wp | down | +17.6 mV | tt fast, ss_cold fast, tt slow, ss_cold slow |
 | wp | down | -17.6 mV | tt fast, ss_cold fast, tt slow, ss_cold slow |
 | wn | down | +17.6 mV | tt fast, ss_cold fast, tt slow, ss_cold slow |
@@ -169,7 +165,7 @@ These combinations kept the right decision at every scanned hit time.
 
 ## Hit times run
 
-Hit times from the phi1 edge, in ns, for the +17.6 mV input. Those of the -17.6 mV input differ from them by 0.9 ps at most.
+Hit times from the phi1 edge, in ns, for the +17.6 mV input. Those of the -17.6 mV input differ from them by 1.0 ps at most.
 
 | Corner | Mode | Hit times (ns) |
 |---|---|---|
