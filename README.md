@@ -25,10 +25,10 @@ The figures below come from the whole sign-off run that `make test` made on 2026
 | conversion_typical: codes of whole conversions | at most 2 LSB | 0 LSB | tt, both modes | schematic, extracted core |
 | dc_codes: nine DC inputs across the range | at most 2 LSB | 0 LSB | every corner | schematic, extracted core |
 | decision_time: 0.9 mV after a full-scale opposite decision | at most 8 ns | 1.48 ns | ss_hot | extracted core |
-| offset_sigma: 30 mismatch samples | at most 4 mV | 3.35 mV | tt, slow mode | extracted core |
+| offset_sigma: 30 mismatch samples | at most 4 mV | 3.14 mV | tt, slow mode | extracted core |
 | critical_time: 0.1 pC at 17.6 mV | at most 2 ns | 1.40 ns | ss_hot, both modes | extracted core |
-| model_agreement: model critical time against the extracted core | at most 30% | 17.8% | ss_cold, fast mode | model, extracted core |
-| bias_startup: within 2% after supply ramp or pd release | at most 1 us | 0.575 us | ss_hot, slow mode | schematic, extracted core as load |
+| model_agreement: model critical time against the extracted core | at most 30% | 17.6% | ss_cold, fast mode | model, extracted core |
+| bias_startup: within 2% after supply ramp or pd release | at most 1 us | 0.588 us | ss_hot, slow mode | schematic, extracted core as load |
 | wakeup: first correct code after pd release | at most 2 us | 1.415 us | ss_cold, both modes | schematic, extracted core |
 | supply_current: vdd plus vref, analog part | at most 300 uA | 204.1 uA | tt, fast mode | schematic, extracted core |
 | powerdown_current (stretch) | at most 1 uA | 0.082 uA | tt | schematic, extracted core |
@@ -43,7 +43,7 @@ The figures below come from the whole sign-off run that `make test` made on 2026
 | dac_settling (project row) | at most 25 ns | 12.7 ns | ss_hot | schematic |
 | top_plate_headroom: vdd minus the highest floating top plate (project row) | at least 0 mV | 69.2 mV | ff, 105 C, 1.08 V | schematic, extracted core |
 | top_plate_droop: one held conversion, referred to the input (project row) | at most 0.25 LSB | 0.174 LSB | ff, 105 C, 1.08 V | schematic, extracted core |
-| offset_sigma_ss_cold: 30 mismatch samples (project row) | at most 4 mV | 3.12 mV | ss_cold, slow mode | extracted core |
+| offset_sigma_ss_cold: 30 mismatch samples (project row) | at most 4 mV | 2.54 mV | ss_cold, slow mode | extracted core |
 | core_decision: drawn core alone (comparator_core.toml) | at most 3 ns | 1.13 ns | ss_hot | extracted |
 | layout_lub, layout_wide_space: project rule script (comparator_core.toml) | 0 | 0 | | drawn core |
 
@@ -53,17 +53,17 @@ The supply figure leaves out the logic, which runs as RTL and draws nothing in t
 |---|---|---|
 | decision_time, worst | 1.48 ns (ss_hot) | 1.44 ns (ss_hot) |
 | critical_time, worst | 1.40 ns (ss_hot) | 1.36 ns (ss_hot) |
-| offset_sigma, tt | 3.35 mV | 3.29 mV |
-| offset_sigma_ss_cold | 3.12 mV | 3.29 mV |
+| offset_sigma, tt | 3.14 mV | 3.29 mV |
+| offset_sigma_ss_cold | 2.54 mV | 3.29 mV |
 
-A sigma from 30 samples has a standard error of about 13%. Adding the icmp capacitor moved the schematic figure from 2.53 to 3.29 mV without changing any DC condition, so the gap between schematic and extracted offset is not read as an effect of the wiring. The same `make test` run printed these comparator figures (comparator_speed, fast mode, extracted core):
+A sigma from 30 samples has a standard error of about 13%. Adding the icmp capacitor changed no DC condition, yet it moved the schematic figure from 2.53 to 3.29 mV and the extracted one at ss_cold from 3.12 to 2.54 mV, so the gap between schematic and extracted offset is read as sampling spread and not as an effect of the wiring. The same `make test` run printed these comparator figures (comparator_speed, fast mode, extracted core):
 
 | Corner | tau+ | tau- | Decision | Storage-node common mode | Core current | Reference icmp |
 |---|---|---|---|---|---|---|
-| tt | 64 ps | 112 ps | 1.00 ns | 0.692 V | 167.0 uA | 19.5 uA |
+| tt | 64 ps | 111 ps | 0.99 ns | 0.692 V | 167.0 uA | 19.5 uA |
 | ss_hot | 78 ps | 185 ps | 1.48 ns | 0.556 V | 149.1 uA | 18.0 uA |
 | ss_cold | 62 ps | 123 ps | 1.38 ns | 0.481 V | 143.7 uA | 17.9 uA |
-| ff_cold | 53 ps | 88 ps | 0.77 ns | 0.834 V | 188.2 uA | 21.2 uA |
+| ff_cold | 53 ps | 87 ps | 0.77 ns | 0.834 V | 188.2 uA | 21.2 uA |
 
 The comparator reference holds within 9% of tt at ss_cold, and bias_startup prints it against temperature at each process (17.9, 17.7 and 18.0 uA at -40, 27 and 105 C for ss; 19.3, 19.5 and 20.1 uA for tt; 21.2, 21.6 and 22.8 uA for ff). The drawn core measures 48.2 um by 84.7 um (4081 um2), of which the 1 pF capacitor on icmp below the bottom rail takes about a third, and its extracted wiring adds 6.2 fF to sp and sn, 4.1 fF to lp and ln, 3.4 fF to ap and an and 8.8 fF to qp and qn. Runs at the crossings of the specification's ranges are recorded in `doc/crossings.md`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value, the upset-window table and the model's figures.
 
@@ -87,7 +87,7 @@ make test
 
 | Target | Run |
 |---|---|
-| `make sweep` | the upset-window sweep on the extracted core, written to `doc/upset_sweep.md` (about two hours on two cores) |
+| `make sweep` | the upset-window sweep on the extracted core, written to `doc/upset_sweep.md` (about two hours with the default `SWEEP_JOBS=2`, 43 minutes with `SWEEP_JOBS=5`) |
 | `make probit` | the transient noise check of the comparator, written to `doc/noise_probit.md` |
 | `make model-params` | the model's parameters from block runs at each corner, written to `model/params/` |
 | `make plots` | the datasheet's plots in `doc/`, from new runs and from those of `make sweep` |

@@ -84,12 +84,12 @@ The table below holds every row of the specification and of the project at the c
 |---|---|---|---|---|---|---|---|
 | code error, whole conversions | tt, each mode | 0 | 0 | 0 | LSB | at most 2 | schematic, extracted core |
 | code error, nine DC inputs across the range | fast mode | 0 | 0 | 0 | LSB | at most 2 | schematic, extracted core |
-| decision time, 0.9 mV after a full-scale opposite decision | fast mode | 0.769 | 0.996 | 1.48 | ns | at most 8 | extracted core |
-| comparator offset, sigma of 30 mismatch samples | tt, each mode | 3.34 | 3.34 | 3.35 | mV | at most 4 | extracted core |
-| comparator offset, sigma of 30 mismatch samples | ss_cold, each mode | 3.11 |  | 3.12 | mV | at most 4 | extracted core |
+| decision time, 0.9 mV after a full-scale opposite decision | fast mode | 0.767 | 0.994 | 1.48 | ns | at most 8 | extracted core |
+| comparator offset, sigma of 30 mismatch samples | tt, each mode | 3.13 | 3.14 | 3.14 | mV | at most 4 | extracted core |
+| comparator offset, sigma of 30 mismatch samples | ss_cold, each mode | 2.53 |  | 2.54 | mV | at most 4 | extracted core |
 | critical time, 0.1 pC at 17.6 mV, storage nodes | each mode | 0.963 | 1.12 | 1.4 | ns | at most 2 | extracted core |
-| model critical time against the extracted core | each mode | 4.55 | 5.84 | 17.8 | % | at most 30 | model, extracted core |
-| bias settling to 2% after supply ramp or pd release | each mode | 0.353 | 0.498 | 0.575 | us | at most 1 | schematic, extracted core as load |
+| model critical time against the extracted core | each mode | 4.55 | 5.98 | 17.6 | % | at most 30 | model, extracted core |
+| bias settling to 2% after supply ramp or pd release | each mode | 0.353 | 0.51 | 0.588 | us | at most 1 | schematic, extracted core as load |
 | first correct code after pd release | ss_cold, each mode | 1.42 |  | 1.42 | us | at most 2 | schematic, extracted core |
 | vdd and vref current, analog part | tt, fast mode | 204.1 | 204.1 | 204.1 | uA | at most 300 | schematic, extracted core |
 | vdd and vref current in power-down | tt, 27 C | 0.0815 | 0.0815 | 0.0815 | uA | at most 1 (stretch) | schematic, extracted core |
@@ -157,12 +157,12 @@ The model's critical time was compared with the extracted core's for the same hi
 
 | Corner | Extracted core, fast | Model, fast | Error, fast | Extracted core, slow | Model, slow | Error, slow |
 |---|---|---|---|---|---|---|
-| tt | 1.125 ns | 1.059 ns | 5.8% | 1.122 ns | 1.056 ns | 5.9% |
+| tt | 1.125 ns | 1.056 ns | 6.1% | 1.122 ns | 1.056 ns | 5.9% |
 | ss_hot | 1.403 ns | 1.281 ns | 8.7% | 1.403 ns | 1.281 ns | 8.7% |
-| ss_cold | 1.372 ns | 1.128 ns | 17.8% | 1.366 ns | 1.125 ns | 17.6% |
-| ff_cold | 0.966 ns | 0.919 ns | 4.9% | 0.963 ns | 0.919 ns | 4.6% |
+| ss_cold | 1.369 ns | 1.128 ns | 17.6% | 1.363 ns | 1.125 ns | 17.4% |
+| ff_cold | 0.963 ns | 0.919 ns | 4.6% | 0.963 ns | 0.916 ns | 4.9% |
 
-The errors are those of `make test` on 2026-12-24, and the two critical times of each pair come from the same runs of `signoff sim signoff/skolatchsar.toml set_window` made earlier that day, which gave the same errors. The model's window closes earlier than the extracted core's at every corner (at ss_cold +0.43 ns against +0.63 ns after the phi1 edge). The model has no second latch and decides at the measured hand-off time, which is the likely cause, although no run has isolated it.
+The critical times and errors are those that set_window printed in the `make test` run of 2026-12-24. The model's window closes earlier than the extracted core's at every corner (at ss_cold +0.43 ns against +0.63 ns after the phi1 edge). The model has no second latch and decides at the measured hand-off time, which is the likely cause, although no run has isolated it.
 
 The SNDR comes from a 4096-point record of a near-Nyquist sine (2039 cycles, 0.5 dB below full scale, Blackman-Harris window) at tt, with the parameters from block runs at tt (`model` bench).
 
