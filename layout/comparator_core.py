@@ -478,6 +478,14 @@ def neighbours(index):
     return tuple(found)
 
 
+def plate_to_track(canvas, net, channel, x, track, plate):
+    """TopMetal1 from a capacitor's top plate, at height plate, to the net's track, and the terminal that drops onto it."""
+    canvas.box("tm1", x - 820, min(track - 630, plate), x + 820, max(track + 630, plate))
+    canvas.square("topvia1", x, track, 210)
+    canvas.square("m5", x, track, 310)
+    return Terminal(net, x, track, "m5", [channel])
+
+
 def draw(netlist, gds, png=None):
     ports, parts = read_netlist(netlist)
     canvas = Canvas()
@@ -589,11 +597,7 @@ def draw(netlist, gds, png=None):
             raise ValueError(f"{name}: the bottom plate is drawn on vss only")
         cap = canvas.pcell("cmim", w=f"{width / 1000:g}u", l=f"{length / 1000:g}u")
         canvas.place(cap, db.Trans(x - width // 2, base))
-        y = min(tracks["sr"][top_net])
-        canvas.box("tm1", x - 820, y - 630, x + 820, base + 980)
-        canvas.square("topvia1", x, y, 210)
-        canvas.square("m5", x, y, 310)
-        wiring.append(Terminal(top_net, x, y, "m5", ["sr"]))
+        wiring.append(plate_to_track(canvas, top_net, "sr", x, min(tracks["sr"][top_net]), base + 980))
     canvas.box("m5", left, base - 600, right, base - 100)
 
     # the icmp capacitor below the bottom rail, its top plate taken up to the track over a drain column
@@ -610,11 +614,7 @@ def draw(netlist, gds, png=None):
             raise ValueError(f"{name}: the nearest {top_net} column lies beyond the top plate")
         canvas.place(canvas.pcell("cmim", w=f"{width / 1000:g}u", l=f"{length / 1000:g}u"),
                      db.Trans(-width // 2, floor - length))
-        y = min(tracks["bias"][top_net])
-        canvas.box("tm1", x - 820, floor - 980, x + 820, y + 630)
-        canvas.square("topvia1", x, y, 210)
-        canvas.square("m5", x, y, 310)
-        wiring.append(Terminal(top_net, x, y, "m5", ["bias"]))
+        wiring.append(plate_to_track(canvas, top_net, "bias", x, min(tracks["bias"][top_net]), floor - 980))
     if hung:
         canvas.box("m5", left, floor + 100, right, floor + 600)
 

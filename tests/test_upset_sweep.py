@@ -89,7 +89,7 @@ def test_scan_times_with_swapped_events_fail():
         scan_times(dict(EVENTS, take=EVENTS["track"]))
 
 
-def diffusions(cell, nets=None):
+def diffusions(cell):
     # drains and sources of nmos are n+ (down), of pmos p+ in an n-well (up)
     collected, ports = {}, []
     with open(os.path.join(HERE, "..", "ip", f"{cell}.spice")) as handle:
@@ -102,8 +102,7 @@ def diffusions(cell, nets=None):
             drain, _, source = fields[1:4]
             polarity = "down" if "nmos" in fields[5] else "up"
             for node in (drain, source):
-                if nets is None or node in nets:
-                    collected.setdefault(node, set()).add(polarity)
+                collected.setdefault(node, set()).add(polarity)
     return collected, ports
 
 
@@ -111,10 +110,9 @@ def test_polarities_follow_the_core_netlist():
     collected, core_ports = diffusions("comparator_core")
 
     # the bias block's diffusions on a net that it shares with the core
-    _, bias_ports = diffusions("bias")
-    shared = set(core_ports) & set(bias_ports) - {"vdd", "vss"}
-    for node, polarities in diffusions("bias", shared)[0].items():
-        collected.setdefault(node, set()).update(polarities)
+    bias, bias_ports = diffusions("bias")
+    for node in set(core_ports) & set(bias_ports) & set(bias) - {"vdd", "vss"}:
+        collected.setdefault(node, set()).update(bias[node])
 
     for node, (polarities, _) in NODES.items():
         assert set(polarities) == collected[node], node
