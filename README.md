@@ -31,7 +31,7 @@ The figures below come from the whole sign-off run that `make test` made on 2026
 | bias_startup: within 2% after supply ramp or pd release | at most 1 us | 0.588 us | ss_hot, slow mode | schematic, extracted core as load |
 | wakeup: first correct code after pd release | at most 2 us | 1.415 us | ss_cold, both modes | schematic, extracted core |
 | supply_current: vdd plus vref, analog part | at most 300 uA | 204.1 uA | tt, fast mode | schematic, extracted core |
-| powerdown_current (stretch) | at most 1 uA | 0.082 uA | tt | schematic, extracted core |
+| powerdown_current (stretch) | at most 1 uA | 0.081 uA | tt | schematic, extracted core |
 | sndr: near-Nyquist sine | at least 56 dB | 56.70 dB | tt, fast mode (57.02 dB slow) | model |
 | sndr_stretch (stretch, not met) | at least 59 dB | 56.70 dB | tt, fast mode | model |
 | logic_bench: self-checking bench around the model | 0 failures | 0 | Icarus | RTL, model |
