@@ -1,4 +1,10 @@
 .subckt bias vdd vss pd cmp_en vref icmp vcm
+* The cold-branch loop and the beta multiplier's loop are closed here, outside the devices, so that
+* a testbench can open either one at a single gate without a copy of the circuit.
+xloops vdd vss pd cmp_en vref icmp vcm vb vb pbias pbias bias_open
+.ends
+
+.subckt bias_open vdd vss pd cmp_en vref icmp vcm vb vb_gate pbias pbias_gate
 
 * pd and cmp_en buffers
 XMpd1n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -20,7 +26,7 @@ XM2c pbias nbias nres vss sg13_lv_nmos w=4u l=4u ng=1
 XM2d pbias nbias nres vss sg13_lv_nmos w=4u l=4u ng=1
 XR1 nres vss vss rppd w=0.5u l=47u b=0 $ 24 kohm sets 4 uA a branch at tt
 XM3 pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ vsg 0.56 V at ss_cold, so the output stays saturated up to icmp = 0.65 V
-XM4 nbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XM4 nbias pbias_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 
 * start-up
 XMs1 kick pdi vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 $ weak pull-up, 0.3 uA at tt once running
@@ -32,7 +38,7 @@ XMs3 pbias kick vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 * constant-gm current falls by 41%, so their sum in pmirror stays within 10% of tt at ss_cold.
 XMv4 vb pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 XMv1 vb va vss vss sg13_lv_nmos w=14u l=2u ng=1 $ near weak inversion, where vgs rises most in the cold
-XMv2 pmirror vb va vss sg13_lv_nmos w=10u l=1u ng=1
+XMv2 pmirror vb_gate va vss sg13_lv_nmos w=10u l=1u ng=1
 XRv1 va rv vss rppd w=0.5u l=47u b=0
 XRv2 rv vss vss rppd w=0.5u l=47u b=0
 XCv vb vss cap_cmim w=10u l=10u $ dominant pole of the xmv1-xmv2 loop, well below the pole at va
