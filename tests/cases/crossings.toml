@@ -80,6 +80,11 @@ name = "bias_startup"
 deck = "benches/bias_startup.sp"
 
 [[bench]]
+name = "bias_loop"
+command = "bash benches/bias_loop.sh"
+cell = ["bias", "phase_gen", "comparator_core"]
+
+[[bench]]
 name = "sampling"
 deck = "benches/sampling.sp"
 

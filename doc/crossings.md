@@ -31,6 +31,23 @@ Runs: `signoff sim tests/cases/crossings.toml comparator_speed bias_startup --co
 
 Every block works at every crossing and meets the limits of the rows it has at the sign-off corners. The comparator reference falls furthest at ff_wcs, 14% below tt, inside the 20% of the plan. Power-down current rises to 1.40 uA at ff_hot_low, where leakage is highest; the stretch row holds power-down at 27 C only. An input 50 mV beyond full scale, outside the specified range, still keeps the top plates 41 mV inside the rails, and its droop of 0.28 LSB at ff_hot_low is listed here only.
 
+## Bias loops
+
+Run: `signoff sim tests/cases/crossings.toml bias_loop --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs --at en=0,1`, made on 2026-12-25 with the bias schematic and the extracted core as its load. The cold-branch loop is opened at the gate of XMv2 and the beta multiplier's loop at the gate of XM4. The step is 100 nA into vb, which moves icmp by about 0.5%.
+
+| Crossing | cmp_en | Loop gain at 1 Hz | Unity-gain frequency | Phase margin | Beta loop gain | va overshoot | icmp overshoot |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low | low | 32.0 dB | 25.4 MHz | 81.6 deg | 0.53 | 0.0% | |
+| ss_cold_low | high | 31.9 dB | 24.3 MHz | 82.3 deg | 0.53 | 0.0% | 0.0% |
+| ff_hot_low | low | 24.1 dB | 28.4 MHz | 71.5 deg | 0.54 | 2.5% | |
+| ff_hot_low | high | 24.1 dB | 27.4 MHz | 72.8 deg | 0.54 | 1.8% | 0.0% |
+| ss_bcs | low | 31.9 dB | 36.9 MHz | 78.3 deg | 0.54 | 0.0% | |
+| ss_bcs | high | 31.8 dB | 35.2 MHz | 79.4 deg | 0.54 | 0.0% | 0.0% |
+| ff_wcs | low | 31.0 dB | 28.4 MHz | 78.7 deg | 0.50 | 0.0% | |
+| ff_wcs | high | 30.9 dB | 27.7 MHz | 79.2 deg | 0.50 | 0.0% | 0.0% |
+
+The least margin, 71.5 degrees, is at the hot fast crossing, where the loop has its least gain and va overshoots a 100 nA step by 2.5%. The mirror at pmirror filters that overshoot, so icmp settles without crossing its final value at every crossing. The beta multiplier's positive loop stays near 0.5 at every frequency.
+
 ## Whole converter
 
 DC codes in fast mode at the hot fast crossing, where the first cut failed, with inputs spread over the range at the input common mode of 0.45 V (`dc_codes`) and at both ends of its range (`tests/cases/dc_codes_cm.sp` with `--at cm=0.40` and `--at cm=0.50`, whose codes keep each input between 0 and 0.9 V).
