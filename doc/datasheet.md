@@ -180,6 +180,12 @@ The comparator noise is the largest term. Its estimate from `.noise` is 0.41 mV 
 
 ![model DNL and INL](model_linearity.png)
 
+## Bias
+
+The bias holds two feedback loops. The beta multiplier (XM1 to XM4 and the rppd resistor) is a positive loop whose gain stays below one at its operating point, so it settles where the start-up circuit leaves it. The cold branch is a negative loop. XMv1 senses va and drives the gate of XMv2, whose source is va, and the MIM capacitor XCv on vb sets its dominant pole well below the pole at va. XMv4, the cold branch's load, hangs on pbias but feeds nothing back into it, so there is no third loop.
+
+The `bias_loop` bench breaks the cold-branch loop at the gate of XMv2 and the beta multiplier at the gate of XM4 by Middlebrook's double injection (a voltage in series, then a current into the driving side), which carries no DC and leaves the operating point alone. It gives the cold branch's loop gain at DC, its unity-gain frequency and phase margin, and the largest gain of the beta multiplier's loop over frequency, with cmp_en low and high. A 100 nA step into vb, about 0.5% of icmp, shows the closed-loop response. The rows bias_loop_phase_margin (at least 60 degrees, at every corner and at the hot fast and cold slow crossings), bias_beta_loop_gain (at most 0.8) and bias_icmp_ringing (no pass of icmp beyond 2% of its final value) are in the table above. The phase margin stays above 70 degrees everywhere, and the four crossings of `doc/crossings.md` agree.
+
 ## Comparator
 
 ![decision time against input](decision_time.png)
