@@ -212,3 +212,28 @@ The recorded sweep found that a 0.1 pC hit pulling icmp down upset the decision 
      - minor
      - The numbers of the change use 1.2 pF in all. The switch that pulls icmp down discharges it in an estimated 1.2 to 2.4 ns, and MIM leakage leaves the power-down current as it was.
      - powerdown.
+
+Review of the built specification
+---------------------------------
+
+With every locked row met, a review of the built design against the specification and its check found two figures with no margin where no row looked, and one part of the check not shown. A review of the plan for the work beyond the specification added P1. Each stood in ``signoff/pending`` until its row ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G3
+     - The specification's check asks each feedback amplifier's stability to be shown. The bias's cold branch (XMv1 senses va and drives the gate of XMv2, whose source is va) is a feedback loop, and no bench showed its loop gain.
+     - serious
+     - None needed in the circuit. XCv on vb is the dominant pole, and the phase margin is above 70 degrees at every corner and crossing. The beta multiplier's positive loop stays below a gain of 0.55.
+     - The bias_loop bench (Middlebrook's double injection at the gates of XMv2 and XM4), rows bias_loop_phase_margin at every corner and at the hot fast and cold slow crossings, bias_beta_loop_gain and bias_icmp_ringing, and the bias loops of the four crossings in doc/crossings.md.
+   * - P1
+     - The plan described two items as built that were not, the model's limit on the storage-node swing (G1) and a bias without a feedback loop (G3).
+     - minor
+     - The project's documents made neither claim. Both items stood in ``signoff/pending`` until their rows ran.
+     - The rows of G1 and G3.
