@@ -2,7 +2,7 @@ CONFIG := signoff/skolatchsar.toml
 CORNER ?= tt
 FAST ?= 1
 PYTHON ?= python3
-BENCHES := dc_codes comparator_speed comparator_offset set_window bias_startup wakeup supply
+BENCHES := dc_codes comparator_speed comparator_offset set_window model_window bias_startup wakeup supply
 SINGLE_MODE := powerdown sampling logic flow
 
 .PHONY: all rtl netlist layout unit signoff test conversion $(BENCHES) $(SINGLE_MODE) clean

@@ -7,7 +7,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from search import SearchError, find_window
 
-COMPARATOR = ("cmp_gm", "cmp_cp", "cmp_tau_plus", "cmp_tau_minus", "cmp_tail", "cmp_handoff", "cmp_edge_delay")
+COMPARATOR = ("cmp_gm", "cmp_cp", "cmp_tau_plus", "cmp_tau_minus", "cmp_tail", "cmp_handoff", "cmp_sat",
+              "cmp_edge_delay")
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("sar_comparator_model.sv", "critical_time_tb.sv")]
 STROBE = 100e-9
 DECISION = re.compile(r"^decision time (\S+) edge (\S+) input (\S+) node (\S+) hit (\S+) charge (\S+) cmp (\S+)$",
@@ -48,10 +49,12 @@ class Comparator:
         result = subprocess.run(args, capture_output=True, text=True)
         edge, cmp, taken = parse_decision(result.stdout + result.stderr, result.returncode)
         if hit is not None:
-            # a hit after the hand-off belongs to no decision here, and the model leaves it
+            # a hit after the hand-off belongs to no decision here, and the model leaves it.
+            # a hit within rounding of the hand-off may go either way
             handoff = float(read_value(self.params, "cmp_handoff"))
             expected = hit[2] < handoff
-            if (taken is None) == expected or (taken is not None and abs(taken - hit[2]) > 1e-13):
+            unsure = abs(hit[2] - handoff) < 1e-15
+            if (not unsure and (taken is None) == expected) or (taken is not None and abs(taken - hit[2]) > 1e-13):
                 raise SearchError(f"model took the hit at {taken} s from the edge, not {hit[2]:.4g} s")
         return edge, cmp
 

@@ -13,6 +13,8 @@ VCM = 0.75
 LEAD = 3.5e-9
 CRITICAL_INPUT = 17.6e-3
 SMALL_INPUT = 0.9e-3
+DECISION_FIGURES = ("t_strobe", "t_edge", "t_phi2", "t_handoff", "q_p", "q_n", "swing_end", "swing_peak", "t_quarter",
+                    "t_three_quarters")
 GROUPS = ("comparator", "noise", "dac", "tracking", "wakeup")
 TRACK_LEVELS = [0.0, 0.1, 0.2, 0.3, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9]
 NEEDS = {
@@ -126,7 +128,7 @@ def comparator_small_signal(corner):
 
 
 def comparator_decisions(corner):
-    """Strobe to phi1 edge, hand-off and tau- from decisions without a hit."""
+    """Strobe to phi1 edge, hand-off, tau-, swing and slew from decisions without a hit."""
     half = corner.vdd / 2
     t_stop = corner.strobe_at + 5e-9
     strobe = f"vstb stb_src 0 pwl(0 0 {corner.strobe_at} 0 {corner.strobe_at + 100e-12} {corner.vdd})"
@@ -140,14 +142,8 @@ def comparator_decisions(corner):
             f".ic v(xfix.x1.{high})={corner.vdd} v(xfix.x1.{low})=0",
             ".control",
             "set num_threads=1",
-            "save xfix.strobe xfix.phi1b xfix.phi2 xfix.x1.sp xfix.x1.sn xfix.x1.lp xfix.x1.ln xfix.x1.qp xfix.x1.qn"
-            " i(vddc)",
+            "save xfix.strobe xfix.phi1b xfix.phi2 xfix.x1.sp xfix.x1.sn xfix.x1.lp xfix.x1.ln xfix.x1.qp xfix.x1.qn",
             f"tran 5p {t_stop:.6e} 0 1n",
-            # while tracking the core's supply carries the tail current and nothing else.
-            # in slow mode the step grows to 1 ns before the strobe, so the average spans 20 ns there
-            f"meas tran i_core avg i(vddc) from={corner.strobe_at - (2e-9 if corner.fast else 20e-9):.6e}"
-            f" to={corner.strobe_at - 0.1e-9:.6e}",
-            'echo "tail = $&i_core"',
             f"meas tran t_strobe when v(xfix.strobe)={half} rise=1",
             f"meas tran t_edge when v(xfix.phi1b)={half} rise=1",
             f"meas tran t_phi2 when v(xfix.phi2)={half} rise=1",
@@ -157,8 +153,19 @@ def comparator_decisions(corner):
             "let growth = v(xfix.x1.sn) - v(xfix.x1.sp)",
             "meas tran t_5 when growth=5m rise=1 from=t_edge",
             "meas tran t_50 when growth=50m rise=1 from=t_edge",
+            # the rails clip the regenerated nodes; the strobe stays high, so the swing settles
+            "let swing = abs(growth)",
+            f"meas tran swing_end find swing at={t_stop - 10e-12:.6e}",
+            f"meas tran swing_top max swing from={corner.strobe_at:.6e} to={t_stop - 10e-12:.6e}",
+            'echo "swing_peak = $&swing_top"',
+            # the input pair still splits the tail while the nodes part, so they slew at about half
+            # the tail current; the slew is taken between a quarter and three quarters of the swing
+            "let quarter = 0.25 * swing_end",
+            "let three_quarters = 0.75 * swing_end",
+            "meas tran t_quarter when swing=$&quarter rise=1 from=t_edge",
+            "meas tran t_three_quarters when swing=$&three_quarters rise=1 from=t_edge",
         ]
-        names = ["t_strobe", "t_edge", "t_phi2", "t_handoff", "q_p", "q_n", "tail"]
+        names = list(DECISION_FIGURES)
         if label == "small":
             names += ["t_5", "t_50"]
         lines += [".endc", ".end"]
@@ -179,16 +186,50 @@ def comparator(corner):
         raise SearchError(f"preamp not tracking: g {small['track_g']:.3g}, c {small['node_c']:.3g}, gain {gain:.3g}")
     handoffs = [decisions[label]["t_handoff"] - decisions[label]["t_edge"] for label in ("plus", "minus")]
     small_run = decisions["small"]
+    latched = [decisions[label] for label in ("plus", "minus")]
+    saturation = saturation_voltage(latched, corner.vdd)
     return {
         "cmp_gm": gain * small["track_g"],
         "cmp_cp": small["node_c"],
         "cmp_tau_plus": small["node_c"] / small["track_g"],
         "cmp_tau_minus": (small_run["t_50"] - small_run["t_5"]) / math.log(10),
-        "cmp_tail": -decisions["plus"]["tail"],
+        "cmp_tail": small["node_c"] * regeneration_slew(latched),
         "cmp_handoff": sum(handoffs) / 2,
+        "cmp_sat": saturation,
         "cmp_edge_delay": decisions["plus"]["t_edge"] - decisions["plus"]["t_strobe"],
         "cmp_offset": -small["node_offset"] / gain,
     }
+
+
+def saturation_voltage(runs, vdd):
+    """Settled |v(sp) - v(sn)| after a decision, the mean of runs on both input signs.
+
+    The swing must have stopped growing and lie between zero and the supply, or the run did not latch."""
+    swings = []
+    for values in runs:
+        end, peak = values["swing_end"], values["swing_peak"]
+        if not 0.1 * vdd < end <= vdd:
+            raise SearchError(f"storage nodes settle {end:.3f} V apart, outside 0.1 vdd to vdd")
+        if peak > 1.05 * end:
+            raise SearchError(f"storage-node swing still moving: peak {peak:.3f} V, end {end:.3f} V")
+        swings.append(end)
+    if not swings:
+        raise SearchError("no decision runs for the saturation voltage")
+    return sum(swings) / len(swings)
+
+
+def regeneration_slew(runs):
+    """Mean slew of |v(sp) - v(sn)| from a quarter to three quarters of its settled swing."""
+    slews = []
+    for values in runs:
+        rise = values["t_three_quarters"] - values["t_quarter"]
+        if not (values["t_edge"] < values["t_quarter"] and rise > 0):
+            raise SearchError(f"swing rises out of order: quarter at {values['t_quarter']:.4g} s,"
+                              f" three quarters at {values['t_three_quarters']:.4g} s")
+        slews.append(0.5 * values["swing_end"] / rise)
+    if not slews:
+        raise SearchError("no decision runs for the regeneration slew")
+    return sum(slews) / len(slews)
 
 
 def window_weight(frequency, tau_plus, tau_minus, handoff):
@@ -482,7 +523,8 @@ def figures(values):
     if "cmp_gm" in values:
         shown += [("gm_ms", values["cmp_gm"] * 1e3), ("cp_ff", values["cmp_cp"] * 1e15),
                   ("tau_plus_ps", values["cmp_tau_plus"] * 1e12), ("tau_minus_ps", values["cmp_tau_minus"] * 1e12),
-                  ("tail_ua", values["cmp_tail"] * 1e6), ("handoff_ps", values["cmp_handoff"] * 1e12), ("edge_delay_ps", values["cmp_edge_delay"] * 1e12),
+                  ("regeneration_ua", values["cmp_tail"] * 1e6), ("handoff_ps", values["cmp_handoff"] * 1e12),
+                  ("saturation_mv", values["cmp_sat"] * 1e3), ("edge_delay_ps", values["cmp_edge_delay"] * 1e12),
                   ("offset_mv", values["cmp_offset"] * 1e3)]
     if "cmp_noise" in values:
         shown.append(("noise_estimate_uv", values["cmp_noise"] * 1e6))

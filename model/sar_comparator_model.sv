@@ -2,11 +2,13 @@
 
 // Preamp storage nodes as one differential node v = v(sp) - v(sn) of capacitance cmp_cp per side:
 //   track (phi1 high):  cp dv/dt = -gm vin - (cp / tau+) v + i_hit
-//   latch (phi1 low):   cp dv/dt = -gm vin + i_tail tanh(v cp / (tau- i_tail)) + i_hit
-// The cross-coupled pair's regenerative current cannot exceed the tail current, which a 0.5 mA
-// hit overrides. The latch phase runs up to the hand-off to the second latch with no clamp on v,
-// and the decision is the sign of v there. Each decision adds a seeded draw of cmp_noise to vin,
-// which is an estimate from .noise, because ngspice devices are silent in a transient.
+//   latch (phi1 low):   cp dv/dt = -gm vin + i_reg tanh(v cp / (tau- i_reg)) + i_hit
+//   limit:              |v| <= cmp_sat
+// i_reg (cmp_tail) is cp times the nodes' measured slew while they part, about half the tail
+// current, because the input pair still splits the tail. The rails clip v at cmp_sat, so a late hit
+// can still reverse a regenerated node, and the decision is the sign of v at the hand-off to the
+// second latch. Each decision adds a seeded draw of cmp_noise to vin, which is an estimate from
+// .noise, because ngspice devices are silent in a transient.
 module sar_comparator_model (
     output logic cmp
 );
@@ -73,6 +75,12 @@ module sar_comparator_model (
     return growth * settled - cmp_gm * vin * cmp_tau_minus / cmp_cp * (growth - 1.0);
   endfunction
 
+  function automatic real limited(input real node);
+    if (node > cmp_sat) return cmp_sat;
+    if (node < -cmp_sat) return -cmp_sat;
+    return node;
+  endfunction
+
   function automatic real hit_current(input real age, input real charge);
     if (age <= 0.0) return 0.0;
     return charge / (HitFall - HitRise) * ($exp(-age / HitFall) - $exp(-age / HitRise));
@@ -89,20 +97,20 @@ module sar_comparator_model (
   endfunction
 
   // with a hit, the node is stepped (fourth-order Runge-Kutta) from the hit, or from the edge if the
-  // hit comes later, to the hand-off; steps fall on the edge
+  // hit comes later, to the hand-off; steps fall on the edge, and each stage is clipped
   localparam real Step = 0.5e-12;
 
   function automatic real node_with_hit(input real vin, input real hit_at, input real charge);
     real at, node, span, k1, k2, k3, k4;
     at = hit_at < 0.0 ? -Step * $ceil(-hit_at / Step) : 0.0;
-    node = -cmp_gm * vin * cmp_tau_plus / cmp_cp;
+    node = limited(-cmp_gm * vin * cmp_tau_plus / cmp_cp);
     while (at < cmp_handoff - 1.0e-16) begin
       span = at < 0.0 ? Step : (cmp_handoff - at < Step ? cmp_handoff - at : Step);
       k1 = slope(at, node, vin, hit_at, charge);
-      k2 = slope(at + span / 2, node + span / 2 * k1, vin, hit_at, charge);
-      k3 = slope(at + span / 2, node + span / 2 * k2, vin, hit_at, charge);
-      k4 = slope(at + span, node + span * k3, vin, hit_at, charge);
-      node += span / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4);
+      k2 = slope(at + span / 2, limited(node + span / 2 * k1), vin, hit_at, charge);
+      k3 = slope(at + span / 2, limited(node + span / 2 * k2), vin, hit_at, charge);
+      k4 = slope(at + span, limited(node + span * k3), vin, hit_at, charge);
+      node = limited(node + span / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4));
       at += span;
       if (at > -Step / 2 && at < Step / 2) at = 0.0;
     end

@@ -12,6 +12,7 @@ real cmp_tau_plus;
 real cmp_tau_minus;
 real cmp_tail;
 real cmp_handoff;
+real cmp_sat;
 real cmp_edge_delay;
 real cmp_noise;
 real cmp_offset;
@@ -35,6 +36,7 @@ task automatic clear_params;
   cmp_tau_minus = Unset;
   cmp_tail = Unset;
   cmp_handoff = Unset;
+  cmp_sat = Unset;
   cmp_edge_delay = Unset;
   cmp_noise = Unset;
   cmp_offset = Unset;
@@ -64,6 +66,7 @@ task automatic set_param(input string name, input real value, input string where
   else if (name == "cmp_tau_minus") cmp_tau_minus = value;
   else if (name == "cmp_tail") cmp_tail = value;
   else if (name == "cmp_handoff") cmp_handoff = value;
+  else if (name == "cmp_sat") cmp_sat = value;
   else if (name == "cmp_edge_delay") cmp_edge_delay = value;
   else if (name == "cmp_noise") cmp_noise = value;
   else if (name == "cmp_offset") cmp_offset = value;
@@ -77,7 +80,7 @@ endtask
 task automatic check_params(input string where, input bit whole);
   bit missing;
   missing = cmp_gm <= 0 || cmp_cp <= 0 || cmp_tau_plus <= 0 || cmp_tau_minus <= 0 || cmp_tail <= 0 || cmp_handoff <= 0
-    || cmp_edge_delay <= 0 || cmp_noise < 0 || cmp_offset == Unset;
+    || cmp_sat <= 0 || cmp_edge_delay <= 0 || cmp_noise < 0 || cmp_offset == Unset;
   if (whole) begin
     if (temperature <= 0 || cap_top <= 0 || cap_mismatch < 0 || cap_unit_area <= 0 || wakeup < 0
         || enable_settle < 0 || track_points < 1 || track_points > MaxTrackPoints)

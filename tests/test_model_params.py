@@ -7,7 +7,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
-from search import SearchError
+from search import SearchError, read_figures
 import params
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -105,3 +105,42 @@ def test_parameter_file_round_trip(tmp_path):
 def test_run_without_signoff_environment_fails():
     with pytest.raises(SearchError):
         params.Corner({})
+
+
+def decision_case(name):
+    with open(os.path.join(CASES, f"model_decision_{name}.log")) as handle:
+        return read_figures(handle.read(), params.DECISION_FIGURES)
+
+
+def test_saturation_and_slew_known_answer():
+    runs = [decision_case("plus"), decision_case("minus")]
+    assert params.saturation_voltage(runs, 1.08) == pytest.approx((0.7036311 + 0.7036296) / 2, rel=1e-6)
+    plus = 0.5 * 0.7036311 / (4.431517e-9 - 4.159373e-9)
+    minus = 0.5 * 0.7036296 / (4.431471e-9 - 4.159025e-9)
+    assert params.regeneration_slew(runs) == pytest.approx((plus + minus) / 2, rel=1e-6)
+    assert params.regeneration_slew(runs) == pytest.approx(1.292e9, rel=1e-3)
+
+
+def test_saturation_outside_the_supply_fails():
+    runs = [decision_case("plus")]
+    with pytest.raises(SearchError):
+        params.saturation_voltage(runs, 0.6)
+    with pytest.raises(SearchError):
+        params.saturation_voltage(runs, 8.0)
+
+
+def test_unsettled_or_unordered_decision_fails():
+    with pytest.raises(SearchError):
+        params.saturation_voltage([decision_case("plus"), decision_case("moving")], 1.08)
+    with pytest.raises(SearchError):
+        params.regeneration_slew([decision_case("plus"), decision_case("unordered")])
+    with pytest.raises(SearchError):
+        params.saturation_voltage([], 1.08)
+    with pytest.raises(SearchError):
+        params.regeneration_slew([])
+
+
+@pytest.mark.parametrize("name", ["missing", "garbled"])
+def test_missing_or_garbled_swing_fails(name):
+    with pytest.raises(SearchError):
+        decision_case(name)

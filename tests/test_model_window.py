@@ -157,3 +157,21 @@ def test_model_output_must_parse():
         parse_decision(good.replace("edge 1.001500e-07", "edge garbled"), 0)
     with pytest.raises(SearchError):
         parse_decision(good, 1)
+
+
+def test_clip_lets_a_late_hit_reverse_the_node(tmp_path):
+    # a node clipped near the rails is reversed by a later hit than a node left to grow
+    p = dict(linear(), cmp_tail=60e-6)
+    clipped = model_window(dict(p, cmp_sat=0.3), "sp", "up", 1, 0.05e-12, 17.6e-3, str(tmp_path))
+    free = model_window(p, "sp", "up", 1, 0.05e-12, 17.6e-3, str(tmp_path))
+    assert clipped[1] > free[1] + 50e-12
+    assert clipped[0] == pytest.approx(free[0], abs=20e-12)
+
+
+def test_clip_missing_fails(tmp_path):
+    p = linear()
+    del p["cmp_sat"]
+    with pytest.raises(SearchError):
+        model_window(p, "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+    with pytest.raises(SearchError):
+        model_window(dict(p, cmp_sat=0.0), "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))

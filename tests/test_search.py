@@ -5,7 +5,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-from search import SearchError, bisect_edge, find_window, hit_pwl, read_figures, widest
+from search import SearchError, bisect_edge, find_window, guided_window, hit_pwl, read_figures, widest
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -60,6 +60,39 @@ def test_candidate_outside_bracket_fails():
 def test_bisect_edge_both_directions():
     assert bisect_edge(lambda t: t < 1.3e-9, 1.0e-9, 2.0e-9) == pytest.approx(1.3e-9, abs=5e-12)
     assert bisect_edge(lambda t: t > 1.3e-9, 2.0e-9, 1.0e-9) == pytest.approx(1.3e-9, abs=5e-12)
+
+
+def test_guided_window_near_its_guess():
+    flips, calls = counting(lambda t: -0.71e-9 < t < 0.63e-9)
+    window = guided_window(flips, (-0.70e-9, 0.60e-9), [0.0], -3e-9, 3e-9)
+    assert window[0] == pytest.approx(-0.71e-9, abs=6e-12)
+    assert window[1] == pytest.approx(0.63e-9, abs=6e-12)
+    assert len(calls) <= 8
+
+
+@pytest.mark.parametrize("guess", [(-0.3e-9, 0.2e-9), (-1.5e-9, 1.4e-9), (-0.72e-9, 0.64e-9), (0.65e-9, 0.9e-9)])
+def test_guided_window_from_a_poor_guess(guess):
+    # too narrow, too wide, just outside, and wholly outside the window
+    flips = lambda t: -0.71e-9 < t < 0.63e-9
+    window = guided_window(flips, guess, [0.0], -3e-9, 3e-9)
+    assert window[0] == pytest.approx(-0.71e-9, abs=6e-12)
+    assert window[1] == pytest.approx(0.63e-9, abs=6e-12)
+
+
+def test_guided_window_none_or_at_the_bracket():
+    assert guided_window(lambda t: False, (-0.5e-9, 0.5e-9), [0.0], -3e-9, 3e-9) is None
+    with pytest.raises(SearchError):
+        guided_window(lambda t: t < 0.5e-9, (-0.5e-9, 0.4e-9), [0.0], -3e-9, 3e-9)
+    with pytest.raises(SearchError):
+        guided_window(lambda t: t > -0.5e-9, (-0.4e-9, 0.5e-9), [0.0], -3e-9, 3e-9)
+
+
+def test_guided_window_rejects_a_reversed_or_outside_guess():
+    flips = lambda t: -0.71e-9 < t < 0.63e-9
+    with pytest.raises(SearchError):
+        guided_window(flips, (0.6e-9, -0.7e-9), [0.0], -3e-9, 3e-9)
+    with pytest.raises(SearchError):
+        guided_window(flips, (-3.5e-9, 0.6e-9), [0.0], -3e-9, 3e-9)
 
 
 def test_widest_in_both_orders():

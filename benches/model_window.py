@@ -1,0 +1,111 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+from search import SearchError, window_error, widest, worst
+from hit_runs import HitRuns
+import params
+from critical_time import model_window
+
+# about 5, 10 and 20 LSB at the comparator
+INPUTS = (5.2e-3, 10.3e-3, 20.6e-3)
+CHARGES = (0.01e-12, 0.05e-12, 0.1e-12)
+RESOLUTION = 10e-12
+
+# Only the hit that drives v(sp) - v(sn) against the decision is run on each node. The other
+# polarity pushes the node the way it already goes. A negative input mirrors the core and
+# swaps the roles of sp and sn, which are both hit, so one input sign is enough.
+HITS = (("sp", "up"), ("sn", "down"))
+
+
+def guess_for(node, vin, charge, core, model):
+    """Predicted window (from the phi1 edge) of a node, or None.
+
+    A neighbour already searched on the core (the previous charge, then the previous input, then
+    the other node) is moved by the model's own shift between the two points; failing those, the
+    model's window is the guess."""
+    other = [name for name, _ in HITS if name != node]
+    charges = [known for known in CHARGES if known < charge]
+    inputs = [known for known in INPUTS if known < vin]
+    neighbours = []
+    if charges:
+        neighbours.append((node, vin, charges[-1]))
+    if inputs:
+        neighbours.append((node, inputs[-1], charge))
+    neighbours += [(name, vin, charge) for name in other]
+
+    here = model.get((vin, charge))
+    for neighbour in neighbours:
+        window = core.get(neighbour)
+        if window is None:
+            continue
+        there = model.get(neighbour[1:])
+        if here is None or there is None:
+            return window
+        return window[0] + here[0] - there[0], window[1] + here[1] - there[1]
+    return here
+
+
+def main():
+    core = HitRuns("model window hit run")
+    corner = params.Corner()
+    values = params.comparator(corner)
+    print("model parameters: " + ", ".join(f"{figure} {value:.4g}" for figure, value in params.figures(values)))
+    model_dir = os.path.join(core.workdir, "model")
+
+    errors = []
+    found = {}
+    model = {}
+    for vin in INPUTS:
+        clocks = core.reference(vin)
+        edge = clocks.edge
+        low = edge - 3e-9 + 0.1e-9
+        high = clocks.phi2_fall + 1e-9 - 0.1e-9
+        candidates = [edge - 0.2e-9, edge, edge - 0.1e-9, edge + 0.1e-9, edge - 0.5e-9, clocks.phi2_rise]
+        for charge in CHARGES:
+            point = f"{charge * 1e12:.2f} pC at {vin * 1e3:+.1f} mV"
+
+            # sp up and sn down are the same hit to the model, which has one differential node
+            model[(vin, charge)] = model_window(values, "sp", "up", 1, charge, vin, model_dir)
+
+            windows = []
+            for node, polarity in HITS:
+                guess = guess_for(node, vin, charge, found, model)
+                if guess is not None:
+                    guess = (max(low, edge + guess[0]), min(high, edge + guess[1]))
+                    if guess[0] >= guess[1]:
+                        guess = None
+                start = core.runs
+                window = core.window(vin, node, polarity, charge, clocks, candidates, guess, RESOLUTION)
+                found[(node, vin, charge)] = None if window is None else (window[0] - edge, window[1] - edge)
+                windows.append(((node, polarity), found[(node, vin, charge)]))
+                print(f"core {node} {polarity} {point}: {span(found[(node, vin, charge)])} from the phi1 edge"
+                      f" ({core.runs - start} runs)")
+                sys.stdout.flush()
+
+            (node, polarity), width = widest(windows)
+            error = window_error(dict(windows)[(node, polarity)] if width > 0 else None, model[(vin, charge)])
+            print(f"model {point}: {span(model[(vin, charge)])} from the phi1 edge, against core {node} {polarity},"
+                  f" error {error:.1f}%")
+            errors.append((point, error))
+            sys.stdout.flush()
+
+    point, error = worst(errors)
+    print(f"worst: {point}")
+    print(f"runs = {core.runs}")
+    print(f"error_pct = {error:.2f}")
+
+
+def span(window):
+    if window is None:
+        return "no upset"
+    return f"{window[0] * 1e9:+.3f} to {window[1] * 1e9:+.3f} ns"
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SearchError as error:
+        print(f"model_window failed: {error}", file=sys.stderr)
+        sys.exit(1)
