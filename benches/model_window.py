@@ -4,14 +4,24 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 from search import SearchError, window_error, widest, worst
-from hit_runs import HitRuns
+from hit_runs import HitSession
 import params
 from critical_time import model_window
 
 # about 5, 10 and 20 LSB at the comparator
 INPUTS = (5.2e-3, 10.3e-3, 20.6e-3)
 CHARGES = (0.01e-12, 0.05e-12, 0.1e-12)
-RESOLUTION = 10e-12
+
+# Each core edge is found to within half the resolution, so a window's width to within the
+# resolution. 20 ps on a window of 0.8 ns or more, and 10 ps below, keep that under 2.5% of the
+# width, a twelfth of the 30% limit.
+FINE = 10e-12
+COARSE = 20e-12
+COARSE_WIDTH = 0.8e-9
+
+# The hit's points are breakpoints, so a longer largest step only speeds the slow mode's 312 ns of
+# bias settling. 4 ns left the window of 0.05 pC at 5.2 mV (ss_cold, both modes) unchanged to 2.5 ps.
+MAX_STEP = 4e-9
 
 # Only the hit that drives v(sp) - v(sn) against the decision is run on each node. The other
 # polarity pushes the node the way it already goes. A negative input mirrors the core and
@@ -47,8 +57,14 @@ def guess_for(node, vin, charge, core, model):
     return here
 
 
+def resolution_for(guess):
+    if guess is not None and guess[1] - guess[0] >= COARSE_WIDTH:
+        return COARSE
+    return FINE
+
+
 def main():
-    core = HitRuns("model window hit run")
+    core = HitSession("model window hit run", HITS, max_step=MAX_STEP)
     corner = params.Corner()
     values = params.comparator(corner)
     print("model parameters: " + ", ".join(f"{figure} {value:.4g}" for figure, value in params.figures(values)))
@@ -77,11 +93,12 @@ def main():
                     if guess[0] >= guess[1]:
                         guess = None
                 start = core.runs
-                window = core.window(vin, node, polarity, charge, clocks, candidates, guess, RESOLUTION)
+                resolution = resolution_for(guess)
+                window = core.window(vin, node, polarity, charge, clocks, candidates, guess, resolution)
                 found[(node, vin, charge)] = None if window is None else (window[0] - edge, window[1] - edge)
                 windows.append(((node, polarity), found[(node, vin, charge)]))
                 print(f"core {node} {polarity} {point}: {span(found[(node, vin, charge)])} from the phi1 edge"
-                      f" ({core.runs - start} runs)")
+                      f" ({core.runs - start} runs, {resolution * 1e12:.0f} ps)")
                 sys.stdout.flush()
 
             (node, polarity), width = widest(windows)
@@ -91,6 +108,7 @@ def main():
             errors.append((point, error))
             sys.stdout.flush()
 
+    core.close()
     point, error = worst(errors)
     print(f"worst: {point}")
     print(f"runs = {core.runs}")

@@ -175,3 +175,43 @@ def test_clip_missing_fails(tmp_path):
         model_window(p, "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
     with pytest.raises(SearchError):
         model_window(dict(p, cmp_sat=0.0), "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+
+
+def clipped_node(p, vin, charge, start, step=0.05e-12):
+    """v(sp) - v(sn) at the hand-off, by explicit Euler with the node held inside +-cmp_sat."""
+    gm, cp, tp, tm, tail, sat = (p[name] for name in ("cmp_gm", "cmp_cp", "cmp_tau_plus", "cmp_tau_minus",
+                                                     "cmp_tail", "cmp_sat"))
+    node = max(-sat, min(sat, -gm * vin * tp / cp))
+    peak = charge / (FALL - RISE)
+    count = int(round((p["cmp_handoff"] - min(start, 0.0)) / step))
+    for index in range(count):
+        at = min(start, 0.0) + index * step
+        age = at - start
+        current = -gm * vin + (peak * (math.exp(-age / FALL) - math.exp(-age / RISE)) if age > 0 else 0.0)
+        if at < 0.0:
+            current -= cp / tp * node
+        else:
+            current += tail * math.tanh(node * cp / (tm * tail))
+        node = max(-sat, min(sat, node + step * current / cp))
+    return node
+
+
+def test_clipped_window_known_answer(tmp_path):
+    # once v sits at -cmp_sat the latch pulls back with only cp cmp_sat / tau-, so the late edge is
+    # where the hit can no longer carry v across zero before the hand-off
+    p = dict(linear(), cmp_sat=0.3)
+    vin, charge = 17.6e-3, 0.05e-12
+    flips = lambda t: clipped_node(p, vin, charge, t) > 0
+    edges = []
+    for inner, outer in ((-0.3e-9, -1.5e-9), (-0.3e-9, 1.2e-9)):
+        while abs(inner - outer) > 1e-12:
+            middle = (inner + outer) / 2
+            inner, outer = (middle, outer) if flips(middle) else (inner, middle)
+        edges.append((inner + outer) / 2)
+    found = model_window(p, "sp", "up", 1, charge, vin, str(tmp_path))
+    assert found[0] == pytest.approx(edges[0], abs=6e-12)
+    assert found[1] == pytest.approx(edges[1], abs=6e-12)
+
+    # without the clip the late edge comes far earlier
+    free = model_window(linear(), "sp", "up", 1, charge, vin, str(tmp_path))
+    assert found[1] > free[1] + 100e-12

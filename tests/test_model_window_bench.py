@@ -132,3 +132,12 @@ def test_unresolved_latch_counts_as_upset():
         runs.decision({"q_p": 0.5, "q_n": 0.5})
     assert runs.decision({"q_p": 1.08, "q_n": 0.0}) == 1
     assert runs.decision({"q_p": 0.0, "q_n": 1.08}) == -1
+
+
+def test_coarse_resolution_only_on_wide_windows():
+    assert model_window.resolution_for((-0.5e-9, 0.4e-9)) == 20e-12
+    assert model_window.resolution_for((-0.3e-9, 0.4e-9)) == 10e-12
+    assert model_window.resolution_for(None) == 10e-12
+    # a width is known to the resolution, which must stay under 2.5% of it
+    assert model_window.COARSE / model_window.COARSE_WIDTH <= 0.025
+    assert model_window.FINE / 0.4e-9 <= 0.025
