@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from search import SearchError, find_window
 
 COMPARATOR = ("cmp_gm", "cmp_cp", "cmp_tau_plus", "cmp_tau_minus", "cmp_tail", "cmp_handoff", "cmp_sat",
-              "cmp_edge_delay")
+              "cmp_latch_delay", "cmp_tau_release", "cmp_edge_delay")
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("sar_comparator_model.sv", "critical_time_tb.sv")]
 STROBE = 100e-9
 DECISION = re.compile(r"^decision time (\S+) edge (\S+) input (\S+) node (\S+) hit (\S+) charge (\S+) cmp (\S+)$",

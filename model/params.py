@@ -168,6 +168,8 @@ def comparator_decisions(corner):
         names = list(DECISION_FIGURES)
         if label == "small":
             names += ["t_5", "t_50"]
+        elif label == "plus":
+            names.append("t_50")
         lines += [".endc", ".end"]
         values = simulate(corner, f"decision_{label}", lines, names)
         right = (values["q_p"] - values["q_n"] > 0.5 * corner.vdd) == (inp > 0)
@@ -188,17 +190,82 @@ def comparator(corner):
     small_run = decisions["small"]
     latched = [decisions[label] for label in ("plus", "minus")]
     saturation = saturation_voltage(latched, corner.vdd)
+    gm = gain * small["track_g"]
+    tau_plus = small["node_c"] / small["track_g"]
+    tau_minus = (small_run["t_50"] - small_run["t_5"]) / math.log(10)
+    delay, tau_release = release(gm / small["node_c"], tau_plus, tau_minus,
+                                 (SMALL_INPUT, 5e-3, small_run["t_5"] - small_run["t_edge"]),
+                                 (CRITICAL_INPUT, 50e-3, decisions["plus"]["t_50"] - decisions["plus"]["t_edge"]))
     return {
-        "cmp_gm": gain * small["track_g"],
+        "cmp_gm": gm,
         "cmp_cp": small["node_c"],
-        "cmp_tau_plus": small["node_c"] / small["track_g"],
-        "cmp_tau_minus": (small_run["t_50"] - small_run["t_5"]) / math.log(10),
+        "cmp_tau_plus": tau_plus,
+        "cmp_tau_minus": tau_minus,
+        "cmp_latch_delay": delay,
+        "cmp_tau_release": tau_release,
         "cmp_tail": small["node_c"] * regeneration_slew(latched),
         "cmp_handoff": sum(handoffs) / 2,
         "cmp_sat": saturation,
         "cmp_edge_delay": decisions["plus"]["t_edge"] - decisions["plus"]["t_strobe"],
         "cmp_offset": -small["node_offset"] / gain,
     }
+
+
+def crossing(rate, tau_plus, tau_minus, delay, tau_release, level):
+    """Time from the phi1 edge at which |v(sp) - v(sn)| of the model reaches level, without a hit.
+
+    rate is gm vin / cp. The node leaves the track phase at rate tau+, relaxes towards rate tau_release
+    until the delay, and then grows at tau- (small-signal regeneration)."""
+    start = rate * tau_plus
+    steady = rate * tau_release
+    at_delay = steady + (start - steady) * math.exp(-delay / tau_release)
+    if at_delay >= level:
+        if start >= level:
+            return 0.0
+        return -tau_release * math.log((steady - level) / (steady - start))
+    return delay + tau_minus * math.log((level + rate * tau_minus) / (at_delay + rate * tau_minus))
+
+
+def release(gm_per_c, tau_plus, tau_minus, small, large):
+    """Latch delay and release time constant that put the model's crossings where the core's are.
+
+    small and large are (input, level, time from the phi1 edge) of the core's nodes. For each release
+    time constant the delay is set by the small input's crossing, and the time constant is the one at
+    which the large input crosses on time. The large input's crossing only depends on the time
+    constant if it falls inside the release phase, so it must reach its level there."""
+    for vin, level, time in (small, large):
+        if not (vin > 0 and level > 0 and time > 0):
+            raise SearchError(f"crossing of {level * 1e3:.0f} mV at {vin * 1e3:.1f} mV not after the edge: {time:.4g} s")
+
+    def delay_for(tau_release):
+        vin, level, time = small
+        low, high = 0.0, time
+        if crossing(gm_per_c * vin, tau_plus, tau_minus, low, tau_release, level) > time:
+            raise SearchError(f"the core's nodes reach {level * 1e3:.0f} mV sooner than the model can")
+        for _ in range(80):
+            middle = (low + high) / 2
+            if crossing(gm_per_c * vin, tau_plus, tau_minus, middle, tau_release, level) < time:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def miss(log_tau):
+        tau_release = math.exp(log_tau)
+        vin, level, time = large
+        return crossing(gm_per_c * vin, tau_plus, tau_minus, delay_for(tau_release), tau_release, level) - time
+
+    low, high = math.log(0.1 * tau_plus), math.log(1000 * tau_plus)
+    if miss(low) * miss(high) > 0:
+        raise SearchError("no release time constant puts both crossings of the core on time")
+    for _ in range(80):
+        middle = (low + high) / 2
+        if (miss(middle) > 0) == (miss(low) > 0):
+            low = middle
+        else:
+            high = middle
+    tau_release = math.exp((low + high) / 2)
+    return delay_for(tau_release), tau_release
 
 
 def saturation_voltage(runs, vdd):
@@ -523,6 +590,8 @@ def figures(values):
     if "cmp_gm" in values:
         shown += [("gm_ms", values["cmp_gm"] * 1e3), ("cp_ff", values["cmp_cp"] * 1e15),
                   ("tau_plus_ps", values["cmp_tau_plus"] * 1e12), ("tau_minus_ps", values["cmp_tau_minus"] * 1e12),
+                  ("latch_delay_ps", values["cmp_latch_delay"] * 1e12),
+                  ("tau_release_ps", values["cmp_tau_release"] * 1e12),
                   ("regeneration_ua", values["cmp_tail"] * 1e6), ("handoff_ps", values["cmp_handoff"] * 1e12),
                   ("saturation_mv", values["cmp_sat"] * 1e3), ("edge_delay_ps", values["cmp_edge_delay"] * 1e12),
                   ("offset_mv", values["cmp_offset"] * 1e3)]

@@ -1,14 +1,19 @@
 `timescale 1ns / 1ps
 
-// Preamp storage nodes as one differential node v = v(sp) - v(sn) of capacitance cmp_cp per side:
-//   track (phi1 high):  cp dv/dt = -gm vin - (cp / tau+) v + i_hit
-//   latch (phi1 low):   cp dv/dt = -gm vin + i_reg tanh(v cp / (tau- i_reg)) + i_hit
+// Preamp storage nodes as one differential node v = v(sp) - v(sn) of capacitance cmp_cp per side,
+// with t from the phi1 edge:
+//   track (t < 0):      cp dv/dt = -gm vin - (cp / tau+) v + i_hit
+//   release (t < td):   cp dv/dt = -gm vin - (cp / tau_r) v + i_hit
+//   latch (t >= td):    cp dv/dt = -gm vin + i_reg tanh(v cp / (tau- i_reg)) + i_hit
 //   limit:              |v| <= cmp_sat
-// i_reg (cmp_tail) is cp times the nodes' measured slew while they part, about half the tail
-// current, because the input pair still splits the tail. The rails clip v at cmp_sat, so a late hit
-// can still reverse a regenerated node, and the decision is the sign of v at the hand-off to the
-// second latch. Each decision adds a seeded draw of cmp_noise to vin, which is an estimate from
-// .noise, because ngspice devices are silent in a transient.
+// The core's loads let go of the nodes gradually after the phi1 edge, so they only start to grow at
+// tau- after td (cmp_latch_delay). td and tau_r (cmp_tau_release) put the crossings of 5 mV at a
+// small input and of 50 mV at 17.6 mV where the core has them. i_reg (cmp_tail) is cp times the
+// nodes' measured slew while they part, about half the tail current, because the input pair still
+// splits the tail. The rails clip v at cmp_sat, so a late hit can still reverse a regenerated node,
+// and the decision is the sign of v at the hand-off to the second latch. Each decision adds a seeded
+// draw of cmp_noise to vin, which is an estimate from .noise, because ngspice devices are silent in
+// a transient.
 module sar_comparator_model (
     output logic cmp
 );
@@ -66,13 +71,15 @@ module sar_comparator_model (
     return $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
   endfunction
 
-  // without a hit the decision is the sign of the settled track value, carried through the latch
-  // phase in closed form (its small-signal form, which has the same sign)
+  // without a hit the decision is the sign of the settled track value, carried through the release
+  // and latch phases in closed form (its small-signal form, which has the same sign)
   function automatic real node_without_hit(input real vin);
-    real settled, growth;
+    real settled, released, growth;
     settled = -cmp_gm * vin * cmp_tau_plus / cmp_cp;
-    growth = $exp(cmp_handoff / cmp_tau_minus);
-    return growth * settled - cmp_gm * vin * cmp_tau_minus / cmp_cp * (growth - 1.0);
+    released = -cmp_gm * vin * cmp_tau_release / cmp_cp;
+    released += (settled - released) * $exp(-cmp_latch_delay / cmp_tau_release);
+    growth = $exp((cmp_handoff - cmp_latch_delay) / cmp_tau_minus);
+    return growth * released - cmp_gm * vin * cmp_tau_minus / cmp_cp * (growth - 1.0);
   endfunction
 
   function automatic real limited(input real node);
@@ -86,30 +93,34 @@ module sar_comparator_model (
     return charge / (HitFall - HitRise) * ($exp(-age / HitFall) - $exp(-age / HitRise));
   endfunction
 
-  // dv/dt at time at from the phi1 edge
-  function automatic real slope(input real at, input real node, input real vin, input real hit_at,
-                                input real charge);
+  // dv/dt at time at from the phi1 edge, in the phase that holds at time middle
+  function automatic real slope(input real at, input real middle, input real node, input real vin,
+                                input real hit_at, input real charge);
     real current;
     current = -cmp_gm * vin + hit_current(at - hit_at, charge);
-    if (at < 0.0) current -= cmp_cp / cmp_tau_plus * node;
+    if (middle < 0.0) current -= cmp_cp / cmp_tau_plus * node;
+    else if (middle < cmp_latch_delay) current -= cmp_cp / cmp_tau_release * node;
     else current += cmp_tail * $tanh(node * cmp_cp / (cmp_tau_minus * cmp_tail));
     return current / cmp_cp;
   endfunction
 
   // with a hit, the node is stepped (fourth-order Runge-Kutta) from the hit, or from the edge if the
-  // hit comes later, to the hand-off; steps fall on the edge, and each stage is clipped
+  // hit comes later, to the hand-off. Steps fall on the edge and the latch start, each takes its phase
+  // from its middle, and each stage is clipped
   localparam real Step = 0.5e-12;
 
   function automatic real node_with_hit(input real vin, input real hit_at, input real charge);
-    real at, node, span, k1, k2, k3, k4;
+    real boundary, middle, at, node, span, k1, k2, k3, k4;
     at = hit_at < 0.0 ? -Step * $ceil(-hit_at / Step) : 0.0;
     node = limited(-cmp_gm * vin * cmp_tau_plus / cmp_cp);
     while (at < cmp_handoff - 1.0e-16) begin
-      span = at < 0.0 ? Step : (cmp_handoff - at < Step ? cmp_handoff - at : Step);
-      k1 = slope(at, node, vin, hit_at, charge);
-      k2 = slope(at + span / 2, limited(node + span / 2 * k1), vin, hit_at, charge);
-      k3 = slope(at + span / 2, limited(node + span / 2 * k2), vin, hit_at, charge);
-      k4 = slope(at + span, limited(node + span * k3), vin, hit_at, charge);
+      boundary = at < cmp_latch_delay - 1.0e-16 ? cmp_latch_delay : cmp_handoff;
+      span = at < 0.0 ? Step : (boundary - at < Step ? boundary - at : Step);
+      middle = at + span / 2;
+      k1 = slope(at, middle, node, vin, hit_at, charge);
+      k2 = slope(middle, middle, limited(node + span / 2 * k1), vin, hit_at, charge);
+      k3 = slope(middle, middle, limited(node + span / 2 * k2), vin, hit_at, charge);
+      k4 = slope(at + span, middle, limited(node + span * k3), vin, hit_at, charge);
       node = limited(node + span / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4));
       at += span;
       if (at > -Step / 2 && at < Step / 2) at = 0.0;

@@ -13,6 +13,8 @@ real cmp_tau_minus;
 real cmp_tail;
 real cmp_handoff;
 real cmp_sat;
+real cmp_latch_delay;
+real cmp_tau_release;
 real cmp_edge_delay;
 real cmp_noise;
 real cmp_offset;
@@ -37,6 +39,8 @@ task automatic clear_params;
   cmp_tail = Unset;
   cmp_handoff = Unset;
   cmp_sat = Unset;
+  cmp_latch_delay = Unset;
+  cmp_tau_release = Unset;
   cmp_edge_delay = Unset;
   cmp_noise = Unset;
   cmp_offset = Unset;
@@ -67,6 +71,8 @@ task automatic set_param(input string name, input real value, input string where
   else if (name == "cmp_tail") cmp_tail = value;
   else if (name == "cmp_handoff") cmp_handoff = value;
   else if (name == "cmp_sat") cmp_sat = value;
+  else if (name == "cmp_latch_delay") cmp_latch_delay = value;
+  else if (name == "cmp_tau_release") cmp_tau_release = value;
   else if (name == "cmp_edge_delay") cmp_edge_delay = value;
   else if (name == "cmp_noise") cmp_noise = value;
   else if (name == "cmp_offset") cmp_offset = value;
@@ -80,7 +86,8 @@ endtask
 task automatic check_params(input string where, input bit whole);
   bit missing;
   missing = cmp_gm <= 0 || cmp_cp <= 0 || cmp_tau_plus <= 0 || cmp_tau_minus <= 0 || cmp_tail <= 0 || cmp_handoff <= 0
-    || cmp_sat <= 0 || cmp_edge_delay <= 0 || cmp_noise < 0 || cmp_offset == Unset;
+    || cmp_sat <= 0 || cmp_latch_delay < 0 || cmp_latch_delay >= cmp_handoff
+    || cmp_tau_release <= 0 || cmp_edge_delay <= 0 || cmp_noise < 0 || cmp_offset == Unset;
   if (whole) begin
     if (temperature <= 0 || cap_top <= 0 || cap_mismatch < 0 || cap_unit_area <= 0 || wakeup < 0
         || enable_settle < 0 || track_points < 1 || track_points > MaxTrackPoints)

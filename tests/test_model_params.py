@@ -144,3 +144,54 @@ def test_unsettled_or_unordered_decision_fails():
 def test_missing_or_garbled_swing_fails(name):
     with pytest.raises(SearchError):
         decision_case(name)
+
+
+def test_crossing_without_release_is_plain_growth():
+    rate, level = 2.0e7, 5e-3
+    expected = TAU_MINUS * math.log((level + rate * TAU_MINUS) / (rate * (TAU_PLUS + TAU_MINUS)))
+    assert params.crossing(rate, TAU_PLUS, TAU_MINUS, 0.0, 150e-12, level) == pytest.approx(expected, rel=1e-9)
+    # a delay spent at tau+ shifts the crossing by exactly the delay
+    shifted = params.crossing(rate, TAU_PLUS, TAU_MINUS, 200e-12, TAU_PLUS, level)
+    assert shifted == pytest.approx(expected + 200e-12, rel=1e-9)
+
+
+def test_crossing_inside_the_release_phase():
+    # the node relaxes from rate tau+ towards rate tau_r and passes level before the delay ends
+    rate, tau_release = 4.0e8, 150e-12
+    level = 40e-3
+    expected = -tau_release * math.log((rate * tau_release - level) / (rate * tau_release - rate * TAU_PLUS))
+    assert params.crossing(rate, TAU_PLUS, TAU_MINUS, 300e-12, tau_release, level) == pytest.approx(expected)
+    assert 0 < expected < 300e-12
+
+
+def release_case(delay, tau_release, gm_per_c=2.4e10):
+    small = (0.9e-3, 5e-3, params.crossing(gm_per_c * 0.9e-3, TAU_PLUS, TAU_MINUS, delay, tau_release, 5e-3))
+    large = (17.6e-3, 50e-3, params.crossing(gm_per_c * 17.6e-3, TAU_PLUS, TAU_MINUS, delay, tau_release, 50e-3))
+    return gm_per_c, small, large
+
+
+@pytest.mark.parametrize("delay, tau_release", [(230e-12, 190e-12), (200e-12, 160e-12), (310e-12, 260e-12)])
+def test_release_known_answer(delay, tau_release):
+    gm_per_c, small, large = release_case(delay, tau_release)
+    found = params.release(gm_per_c, TAU_PLUS, TAU_MINUS, small, large)
+    assert found[0] == pytest.approx(delay, rel=1e-3)
+    assert found[1] == pytest.approx(tau_release, rel=1e-3)
+
+
+def test_release_sees_a_factor_two_and_a_swap():
+    gm_per_c, small, large = release_case(230e-12, 190e-12)
+    right = params.release(gm_per_c, TAU_PLUS, TAU_MINUS, small, large)
+    slow = params.release(gm_per_c, TAU_PLUS, TAU_MINUS, small, (large[0], large[1], 1.5 * large[2]))
+    assert slow[1] < 0.8 * right[1]
+    with pytest.raises(SearchError):
+        params.release(gm_per_c, TAU_PLUS, TAU_MINUS, large, small)
+
+
+def test_release_out_of_reach_or_garbled_fails():
+    gm_per_c, small, large = release_case(230e-12, 190e-12)
+    # the core crossing before the model can, without any delay
+    with pytest.raises(SearchError):
+        params.release(gm_per_c, TAU_PLUS, TAU_MINUS, (small[0], small[1], 1e-12), large)
+    for bad in ((0.0, 5e-3, small[2]), (0.9e-3, 5e-3, -1e-12), (0.9e-3, -5e-3, small[2])):
+        with pytest.raises(SearchError):
+            params.release(gm_per_c, TAU_PLUS, TAU_MINUS, bad, large)

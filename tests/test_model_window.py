@@ -215,3 +215,62 @@ def test_clipped_window_known_answer(tmp_path):
     # without the clip the late edge comes far earlier
     free = model_window(linear(), "sp", "up", 1, charge, vin, str(tmp_path))
     assert found[1] > free[1] + 100e-12
+
+
+def released_node(p, vin, charge, start):
+    """v(sp) - v(sn) at the hand-off with a release phase of td at tau_r between track and latch."""
+    tp, tm, tr, td = p["cmp_tau_plus"], p["cmp_tau_minus"], p["cmp_tau_release"], p["cmp_latch_delay"]
+    cp, handoff = p["cmp_cp"], p["cmp_handoff"]
+    rate = p["cmp_gm"] * vin / cp
+    released = -rate * tr + (-rate * tp + rate * tr) * math.exp(-td / tr)
+    growth = math.exp((handoff - td) / tm)
+    signal = (released - rate * tm) * growth + rate * tm
+    response = 0.0
+    for tau, weight in ((FALL, 1.0), (RISE, -1.0)):
+        response += weight * (math.exp(-td / tr) * growth * piece(tau, 1 / tp, -math.inf, 0.0, start)
+                              + math.exp(-td / tr) * growth * piece(tau, 1 / tr, 0.0, td, start)
+                              + math.exp(handoff / tm) * piece(tau, -1 / tm, td, handoff, start))
+    return signal + charge * response / (cp * (FALL - RISE))
+
+
+def released_window(p, vin, charge):
+    flips = lambda t: (released_node(p, vin, charge, t) > 0) != (released_node(p, vin, 0.0, t) > 0)
+    inside = [t for t in (i * 1e-12 for i in range(-3000, 2000)) if flips(t)]
+    edges = []
+    for inner, outer in ((inside[0], inside[0] - 1e-12), (inside[-1], inside[-1] + 1e-12)):
+        while abs(inner - outer) > 1e-13:
+            middle = (inner + outer) / 2
+            inner, outer = (middle, outer) if flips(middle) else (inner, middle)
+        edges.append((inner + outer) / 2)
+    return tuple(edges)
+
+
+def test_release_phase_known_answer(tmp_path):
+    p = dict(linear(), cmp_latch_delay=250e-12, cmp_tau_release=150e-12)
+    expected = released_window(p, 17.6e-3, 0.05e-12)
+    found = model_window(p, "sp", "up", 1, 0.05e-12, 17.6e-3, str(tmp_path))
+    assert found[0] == pytest.approx(expected[0], abs=6e-12)
+    assert found[1] == pytest.approx(expected[1], abs=6e-12)
+
+    # the analytic form without a release phase is the one the linear tests use
+    bare = dict(p, cmp_latch_delay=0.0)
+    assert released_window(bare, 17.6e-3, 0.05e-12) == pytest.approx(analytic_window(bare, 17.6e-3, 0.05e-12),
+                                                                      abs=1e-12)
+
+    # doubling either release figure moves the answer by more than the tolerance
+    for name in ("cmp_latch_delay", "cmp_tau_release"):
+        wrong = released_window(dict(p, **{name: 2 * p[name]}), 17.6e-3, 0.05e-12)
+        assert max(abs(found[0] - wrong[0]), abs(found[1] - wrong[1])) > 12e-12
+
+
+def test_release_parameters_missing_or_out_of_range_fail(tmp_path):
+    for change in ({"cmp_latch_delay": None}, {"cmp_tau_release": None}, {"cmp_latch_delay": -1e-12},
+                   {"cmp_latch_delay": 1.2e-9}, {"cmp_tau_release": 0.0}):
+        p = linear()
+        for name, value in change.items():
+            if value is None:
+                del p[name]
+            else:
+                p[name] = value
+        with pytest.raises(SearchError):
+            model_window(p, "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
