@@ -140,7 +140,7 @@ The full table over every node of the core, hit times over a whole clock, both m
 |---|---|
 | sampling | bottom-plate charge on each side taken when the top-plate switch opens, with the input delayed by the tracking delay of the sampling network against input level, and seeded kT/C noise of the whole plate capacitance |
 | DAC | each binary group drawn, seeded, from the cap_cmim matching figure for the unit size, scaled by the square root of its unit count |
-| comparator | track phase with gm and tau+ and regeneration phase with tau- up to the hand-off time, input-referred noise and offset; the noise is an estimate from `.noise`, integrated over the comparator's own track and regeneration windows |
+| comparator | track phase with gm and tau+, a release phase after the phi1 edge, and regeneration phase with tau- up to the hand-off time, with the regeneration current and the storage-node swing limited as on the transistors, input-referred noise and offset; the noise is an estimate from `.noise`, integrated over the comparator's own track and regeneration windows |
 | hit | double-exponential current (10 ps, 200 ps) into sp or sn at a chosen time and charge, solved by a 0.5 ps Runge-Kutta step |
 | mode, pd, wake-up | the mode pin through the logic, pd stops the logic and the bias, and the bias is ready a measured wake-up time after pd falls |
 
@@ -152,6 +152,40 @@ The parameters come from block runs at each corner (`model/params.py`, run by th
 | +seed=N | seed of the mismatch, kT/C and comparator noise draws |
 | +ideal | ideal capacitors, no noise, no tracking delay |
 | +hit_node=sp or sn, +hit_time=T, +hit_charge=Q, +hit_polarity=up or down | one hit of charge Q (C) at T (s) |
+
+The phi1 edge does not start the regeneration at once. The core's storage nodes start to grow at tau- about 200 to 300 ps after it, and until then the model's node relaxes with its own time constant (cmp_tau_release). The release lasts cmp_latch_delay, and both figures are fitted so that the model's node crosses 5 mV at a 0.9 mV input, and 50 mV at a 17.6 mV input, at the times the core's nodes do in the decision runs. While the latch regenerates, the node is driven by at most cmp_tail, the storage capacitance times the slew of v(sp) - v(sn) between a quarter and three quarters of its settled swing. This is about half the tail current, because the input pair still takes part of the tail while the nodes part. The node is clipped at cmp_sat, the settled swing of sp against sn after a decision, as the rails clip the transistors' nodes, so a late hit can still reverse a regenerated node. The decision is the sign of the node at the hand-off time. All four figures come from the decisions without a hit in the block runs of each corner. The table gives them from the `make model-params` run of 2026-12-25 (model_params bench, extracted core, fast mode).
+
+| Corner | cmp_latch_delay | cmp_tau_release | cmp_tail | cmp_sat |
+|---|---|---|---|---|
+| tt | 227 ps | 186 ps | 85.8 uA | 0.846 V |
+| ss_hot | 311 ps | 260 ps | 41.3 uA | 0.686 V |
+| ss_cold | 238 ps | 163 ps | 48.6 uA | 0.704 V |
+| ff_cold | 202 ps | 132 ps | 106.0 uA | 0.971 V |
+
+The model_window bench compares the model's upset window with the extracted core's over three charges and three inputs (about 5, 10 and 20 LSB at the comparator). On the core it searches the hits that drive v(sp) - v(sn) against the decision (sp pulled up and sn pulled down), at a positive input, and takes the wider of the two windows. The error is the difference of the widths over the core's width, and rows model_window_agreement (every corner, fast mode) and model_window_agreement_slow (ss_cold, slow mode) hold its largest value to 30%. Core edges are found to 20 ps on windows of 0.8 ns or more and to 10 ps below, so a core width is known to within 2.5%. The errors below are from the model_window runs of 2026-12-25 (model with parameters from block runs at the same corner, against the extracted core with the bias and phase generator as schematics).
+
+| Charge, input | tt | ss_hot | ss_cold | ff_cold | ss_cold, slow |
+|---|---|---|---|---|---|
+| 0.01 pC, 5.2 mV | 2.8% | 4.3% | 2.7% | 3.3% | 2.7% |
+| 0.01 pC, 10.3 mV | 0.0% | 1.5% | 3.9% | 0.0% | 3.9% |
+| 0.01 pC, 20.6 mV | 3.6% | 9.1% | 15.1% | 0.0% | 15.1% |
+| 0.05 pC, 5.2 mV | 9.8% | 14.4% | 17.3% | 7.6% | 16.8% |
+| 0.05 pC, 10.3 mV | 11.2% | 15.4% | 19.5% | 9.9% | 19.6% |
+| 0.05 pC, 20.6 mV | 15.2% | 16.9% | 25.4% | 13.2% | 25.5% |
+| 0.1 pC, 5.2 mV | 8.7% | 13.1% | 15.5% | 8.2% | 16.1% |
+| 0.1 pC, 10.3 mV | 11.2% | 13.8% | 18.2% | 8.5% | 18.3% |
+| 0.1 pC, 20.6 mV | 11.1% | 14.7% | 20.4% | 12.7% | 20.5% |
+| worst | 15.20% | 16.89% | 25.44% | 13.17% | 25.51% |
+
+At 0.01 pC the model's edges lie within 60 ps of the core's. At 0.05 and 0.1 pC the core's window on sp is 50 to 270 ps wider than its window on sn, and the model, which has one differential node, follows the sn window (at ss_cold, 0.05 pC, 20.6 mV, the model gives -0.377 to +0.473 ns and the core's sn window is -0.397 to +0.473 ns). The remaining error is on the short side and comes from that asymmetry. Each run takes 135 to 145 simulations of the core and 120 to 175 s of CPU.
+
+| Run | Corner, mode | Core simulations | CPU time |
+|---|---|---|---|
+| mw2_tt_f1 | tt, fast | 137 | 139 s |
+| mw2_ss_hot_f1 | ss_hot, fast | 137 | 144 s |
+| mw2_ss_cold_f1 | ss_cold, fast | 145 | 140 s |
+| mw2_ff_cold_f1 | ff_cold, fast | 135 | 120 s |
+| mw2_ss_cold_f0 | ss_cold, slow | 143 | 175 s |
 
 The model's critical time was compared with the extracted core's for the same hit, charge, input and node, with the parameters from block runs at the same corner (set_window's `model_error_pct`, row model_agreement, at most 30%).
 

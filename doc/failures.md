@@ -98,6 +98,12 @@ Each note gives what failed in simulation or in the layout checks, its cause and
 
 **Tracking delay without effect in the model.** The model held its input flat after the last update. The SNDR bench updates the sine every 2 ns and the tracking delay is at most 258 ps, so every sample took the held value, and a run with every delay set to zero gave the same SNDR and SFDR. Input updates 5 ns or less apart are now taken as one waveform and continued along the last segment for one update interval, while updates further apart stay steps. A ramp test holds the delay to 10 LSB per ns.
 
+**Model's upset window short after regeneration.** At ss_cold, fast mode, 0.05 pC at 17.6 mV, the model's upset window ended 0.26 ns after the phi1 edge and the extracted core's 0.61 ns after it, so the model's window was 29.5% short, on the unsafe side (24% at 35.2 mV). The model regenerated its storage node with the whole tail current and without bound, so no late hit could reverse it. On the transistors the rails clip sp and sn, a hit reverses them for a few hundred picoseconds, and the second latch, still resolving until the hand-off, follows. The model now clips its node at the settled swing of sp against sn (cmp_sat, 0.70 V at ss_cold), and its regeneration current is the storage capacitance times the nodes' slew while they part (49 uA at ss_cold against the 120 uA tail, because the input pair still takes part of the tail). Both come from the decision runs of `model/params.py` at each corner. In runs of the model alone at that point (critical_time's model_window with the ss_cold parameter files before and after the change, 2026-12-25), the slew current moves the late edge from +0.264 to +0.389 ns and the clip leaves it there, while at 0.1 pC the clip alone moves it from +0.427 to +0.505 ns. The model_window bench now compares the widths of the two windows over 0.01 to 0.1 pC and three inputs at every corner.
+
+**Model's upset window early and missing at small charges.** With the clip and the slew current in place, the model_window run at ff_cold, fast mode (mw_ff_cold_f1, 2026-12-25, extracted core) found a core window of -0.057 to +0.132 ns after the phi1 edge at 0.01 pC and 20.6 mV, and none in the model, so the row read 100%. At every corner both edges of the model's windows lay 0.1 to 0.2 ns before the core's. The model regenerated from the phi1 edge, while the core's nodes take about 200 ps longer to start growing: in the decision run at 0.9 mV (model_params bench, ff_cold) they reach 5 mV 234 ps after the edge, where the model reached it after 63 ps. Three changes were compared with the recorded core windows of all four corners, by runs of the model alone. A delay during which the node keeps tracking at tau+ gave a worst error of 28.7% (ss_cold). A delay during which the node integrates without loss gave 38% (0.01 pC at 20.6 mV, ss_cold), because it reaches 50 mV at 17.6 mV far sooner than the core (55 ps against 157 ps at ff_cold). The change kept is a release phase, in which the node relaxes with its own time constant before it regenerates. Its delay and time constant are fitted to both crossings of the decision runs (202 to 311 ps and 132 to 260 ps over the corners). The model_window runs of 2026-12-25 with it (mw2_*) gave worst errors of 15.2% (tt), 16.9% (ss_hot), 25.4% (ss_cold), 13.2% (ff_cold) and 25.5% (ss_cold, slow mode). The remaining error is at 0.05 and 0.1 pC, where the core's window on sp is wider than its window on sn and the model follows the sn window.
+
+**model_window too slow for a CI run.** The first version of the bench took 433 s of CPU for one charge at one corner, and the version with guided searches took 550 s for ss_cold in both modes (185 core simulations each, mw_ss_cold_base). Each core simulation spent 0.5 s of its 1.3 s reading and expanding the netlist. The bench now keeps one ngspice session per input and alters the hit source between transients, finds core edges to 20 ps on windows of 0.8 ns or more, and lets the slow mode's bias settle with steps of up to 4 ns. At ss_cold, 0.05 pC and 5.2 mV, the session and the longer step left both edges of the sp window unchanged to 2.5 ps in either mode. A corner and mode now takes 120 to 175 s of CPU.
+
 ## upset sweep and noise check
 
 **Top-plate hits delivered too little charge.** The hits were `exp` sources in a whole-converter deck with a 10 ns maximum time step, and the solver stepped over most of each 200 ps pulse, so a floating plate moved 1.5 mV instead of 24 mV. The hit is now a PWL subcircuit whose points are all breakpoints, and the post-processing checks that its area is 0.1 pC.
