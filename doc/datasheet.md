@@ -191,12 +191,12 @@ The model's critical time was compared with the extracted core's for the same hi
 
 | Corner | Extracted core, fast | Model, fast | Error, fast | Extracted core, slow | Model, slow | Error, slow |
 |---|---|---|---|---|---|---|
-| tt | 1.125 ns | 1.056 ns | 6.1% | 1.122 ns | 1.056 ns | 5.9% |
-| ss_hot | 1.403 ns | 1.281 ns | 8.7% | 1.403 ns | 1.281 ns | 8.7% |
-| ss_cold | 1.369 ns | 1.128 ns | 17.6% | 1.363 ns | 1.125 ns | 17.4% |
-| ff_cold | 0.963 ns | 0.919 ns | 4.6% | 0.963 ns | 0.916 ns | 4.9% |
+| tt | 1.125 ns | 0.994 ns | 11.7% | 1.122 ns | 0.994 ns | 11.4% |
+| ss_hot | 1.403 ns | 1.194 ns | 14.9% | 1.403 ns | 1.194 ns | 14.9% |
+| ss_cold | 1.369 ns | 1.091 ns | 20.3% | 1.363 ns | 1.088 ns | 20.2% |
+| ff_cold | 0.963 ns | 0.859 ns | 10.7% | 0.963 ns | 0.859 ns | 10.7% |
 
-The critical times and errors are those that set_window printed in the `make test` run of 2026-12-24. The model's window closes earlier than the extracted core's at every corner (at ss_cold +0.43 ns against +0.63 ns after the phi1 edge). The model has no second latch and decides at the measured hand-off time, which is the likely cause, although no run has isolated it.
+The critical times and errors are those that set_window printed in its runs of 2026-12-25 (sw_CORNER_f1 and sw_CORNER_f0, model with the release phase). At every corner the widest core window is that of sp pulled up, and the model's window is close to the core's window on sn pulled down (at ss_cold, fast mode, -0.548 to +0.542 ns against -0.567 to +0.564 ns after the phi1 edge, while sp pulled up gives -0.742 to +0.627 ns).
 
 The SNDR comes from a 4096-point record of a near-Nyquist sine (2039 cycles, 0.5 dB below full scale, Blackman-Harris window) at tt, with the parameters from block runs at tt (`model` bench).
 
