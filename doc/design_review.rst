@@ -31,7 +31,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The impulse form of the critical-time equation gives 1.24 ns where the 10/200 ps hit gives 1.35 to 1.9 ns.
      - serious
      - The budget uses the double-exponential hit. The model integrates it and ends the latch phase at the hand-off time measured per corner.
-     - critical_time, model_agreement (set_window's model_error_pct, 17.6% at worst) and the extractor's tests in tests/test_model_window.py on the analytic single-pole waveform.
+     - critical_time, model_agreement (set_window's model_error_pct, 20.3% at worst), model_window_agreement over 0.01 to 0.1 pC and three inputs (25.5% at worst) and the extractor's tests in tests/test_model_window.py on the analytic single-pole waveform, with and without the release phase and the clip.
    * - R5
      - A cross-coupled pair sized for 1.3 mV of offset gives 65 to 75 fF on the storage node, so tau- is 180 to 210 ps at ss_hot.
      - moderate

@@ -27,7 +27,8 @@ The figures below come from the whole sign-off run that `make test` made on 2026
 | decision_time: 0.9 mV after a full-scale opposite decision | at most 8 ns | 1.48 ns | ss_hot | extracted core |
 | offset_sigma: 30 mismatch samples | at most 4 mV | 3.14 mV | tt, slow mode | extracted core |
 | critical_time: 0.1 pC at 17.6 mV | at most 2 ns | 1.40 ns | ss_hot, both modes | extracted core |
-| model_agreement: model critical time against the extracted core | at most 30% | 17.6% | ss_cold, fast mode | model, extracted core |
+| model_agreement: model critical time against the extracted core | at most 30% | 20.3% | ss_cold, fast mode (set_window run of 2026-12-25) | model, extracted core |
+| model_window_agreement: model upset window against the extracted core, 0.01 to 0.1 pC at three inputs | at most 30% | 25.5% | ss_cold, slow mode (model_window runs of 2026-12-25) | model, extracted core |
 | bias_startup: within 2% after supply ramp or pd release | at most 1 us | 0.588 us | ss_hot, slow mode | schematic, extracted core as load |
 | wakeup: first correct code after pd release | at most 2 us | 1.415 us | ss_cold, both modes | schematic, extracted core |
 | supply_current: vdd plus vref, analog part | at most 300 uA | 204.1 uA | tt, fast mode | schematic, extracted core |
