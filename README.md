@@ -27,7 +27,8 @@ The figures below come from the whole sign-off run that `make test` made on 2026
 | decision_time: 0.9 mV after a full-scale opposite decision | at most 8 ns | 1.48 ns | ss_hot | extracted core |
 | offset_sigma: 30 mismatch samples | at most 4 mV | 3.14 mV | tt, slow mode | extracted core |
 | critical_time: 0.1 pC at 17.6 mV | at most 2 ns | 1.40 ns | ss_hot, both modes | extracted core |
-| model_agreement: model critical time against the extracted core | at most 30% | 17.6% | ss_cold, fast mode | model, extracted core |
+| model_agreement: model critical time against the extracted core | at most 30% | 20.3% | ss_cold, fast mode (set_window run of 2026-12-25) | model, extracted core |
+| model_window_agreement: model upset window against the extracted core, 0.01 to 0.1 pC at three inputs | at most 30% | 25.5% | ss_cold, slow mode (model_window runs of 2026-12-25) | model, extracted core |
 | bias_startup: within 2% after supply ramp or pd release | at most 1 us | 0.588 us | ss_hot, slow mode | schematic, extracted core as load |
 | wakeup: first correct code after pd release | at most 2 us | 1.415 us | ss_cold, both modes | schematic, extracted core |
 | supply_current: vdd plus vref, analog part | at most 300 uA | 204.1 uA | tt, fast mode | schematic, extracted core |
@@ -135,7 +136,7 @@ The benches are plain ngspice decks in `benches/`, run by `signoff` at the corne
 
 The comparator core is drawn by `layout/comparator_core.py` with klayout.db and the kit's PCells (`make layout` writes `build/layout/comparator_core.gds`, and its `--png` option the picture below). The input pair is common-centroid with dummies, the loads and both latches are mirrored about one axis, and every storage net (sp, sn, lp, ln, qp, qn, vsw, ap, an) is labelled so that benches can inject into it after extraction. `signoff/comparator_core.toml` checks the kit's DRC and LVS on it, extracts it, and holds its own rows: the core's decision time with phases and reference current from the bench, and the two rules that `layout/rules.py` measures on the layout as the specification words them (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines). Five planted faults are [[fault]] entries: a data register without reset (logic), a wake-up wait one clock short (logic, caught by the logic's bench), a sampling gate at minimum length (circuit), an input pair at a tenth of its width, whose lower gm raises the model's input-referred noise and drops its SNDR to about 50 dB (circuit, caught by the sndr row), and a crossed input pair in the layout script.
 
-The real-number model (`model/`) takes its comparator, noise, DAC, tracking and wake-up parameters from block runs at the corner of each run, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The set_window bench runs it on the same hits as the extracted core and prints `model_error_pct`, and the `model` bench runs a near-Nyquist sine through it and prints the SNDR. The logic's self-checking bench (`benches/logic_tb.sv`) runs random inputs in both modes with pd and reset asserted in the middle of conversions and inputs beyond full scale, and compares each code with the ideal. The `flow` bench runs the kit's stock OpenROAD flow on `rtl/sar_logic.sv` (`flow/run.sh`) and reads its slack, violations and power. The chip-level density markers (15) are left out of its violation count, because the chip's fill meets them and not the block.
+The real-number model (`model/`) takes its comparator, noise, DAC, tracking and wake-up parameters from block runs at the corner of each run, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The set_window bench runs it on the same hits as the extracted core and prints `model_error_pct`, the model_window bench compares its upset window with the extracted core's at 0.01 to 0.1 pC and three inputs, and the `model` bench runs a near-Nyquist sine through it and prints the SNDR. The logic's self-checking bench (`benches/logic_tb.sv`) runs random inputs in both modes with pd and reset asserted in the middle of conversions and inputs beyond full scale, and compares each code with the ideal. The `flow` bench runs the kit's stock OpenROAD flow on `rtl/sar_logic.sv` (`flow/run.sh`) and reads its slack, violations and power. The chip-level density markers (15) are left out of its violation count, because the chip's fill meets them and not the block.
 
 ![comparator core layout](doc/comparator_core_layout.png)
 
