@@ -140,7 +140,7 @@ The full table over every node of the core, hit times over a whole clock, both m
 |---|---|
 | sampling | bottom-plate charge on each side taken when the top-plate switch opens, with the input delayed by the tracking delay of the sampling network against input level, and seeded kT/C noise of the whole plate capacitance |
 | DAC | each binary group drawn, seeded, from the cap_cmim matching figure for the unit size, scaled by the square root of its unit count |
-| comparator | track phase with gm and tau+, a release phase after the phi1 edge, and regeneration phase with tau- up to the hand-off time, with the regeneration current and the storage-node swing limited as on the transistors, input-referred noise and offset; the noise is an estimate from `.noise`, integrated over the comparator's own track and regeneration windows |
+| comparator | track phase with gm and tau+, a release phase after the phi1 edge, and regeneration phase with tau- up to the hand-off time, with the regeneration current and the storage-node swing limited as on the transistors, input-referred noise and offset; the noise is an estimate from `.noise`, integrated over the comparator's own track and regeneration windows, with the regeneration taken from the phi1 edge (the release phase is not in this weighting) |
 | hit | double-exponential current (10 ps, 200 ps) into sp or sn at a chosen time and charge, solved by a 0.5 ps Runge-Kutta step |
 | mode, pd, wake-up | the mode pin through the logic, pd stops the logic and the bias, and the bias is ready a measured wake-up time after pd falls |
 
