@@ -19,7 +19,9 @@ XMB1N gaten d vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMB2N gaten sample vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * switches
-* widths follow the bit weight down to the minimum, about 400 ohm each at the msb at ss and 1.08 V
-XMP bot gatep vref vdd sg13_lv_pmos w={max(0.15u,k*20n)} l=0.13u ng={max(1,floor(k/128))}
-XMN bot gaten vss vss sg13_lv_nmos w={max(0.15u,k*4n)} l=0.13u ng=1
+* widths follow the bit weight down to the minimum. At ff and 105 C the off sampling switches leak
+* toward an input that has moved since sampling, and this resistance turns that current into a
+* bottom-plate error, so the vref side is 80 nm and the vss side 20 nm a unit of weight.
+XMP bot gatep vref vdd sg13_lv_pmos w={max(0.15u,k*80n)} l=0.13u ng={max(1,floor(k/32))}
+XMN bot gaten vss vss sg13_lv_nmos w={max(0.15u,k*20n)} l=0.13u ng={max(1,floor(k/128))}
 .ends dac_switch

@@ -87,3 +87,12 @@ def test_last_conversion_also_sees_its_input_move():
         assert f"group == {index} ? {hot_codes.far_code(group)} :" in line
     assert f"t{slots} vd{slots - 1} {{t{slots} + 10n}} vd{slots}" in text
     assert f".param stop = {{t{slots} + 0.5u}}" in text
+
+
+def test_scratch_deck_with_the_ideal_reference_matches_its_generator(tmp_path):
+    fixture = "tests/cases/hot_codes/converter_fixture_ideal_vref.spice"
+    fresh = tmp_path / "hot_codes_ideal_vref.sp"
+    subprocess.run([sys.executable, str(ROOT / "benches" / "hot_codes.py"), str(fresh), fixture], check=True)
+    assert fresh.read_text() == (ROOT / "tests" / "cases" / "hot_codes" / "hot_codes_ideal_vref.sp").read_text()
+    assert f".include {fixture}" in fresh.read_text()
+    assert "rref vref_source vref 1e-3" in (ROOT / fixture).read_text()

@@ -57,3 +57,11 @@ post = "python3 benches/measure.py codes 4 4"
 name = "hot_codes_ideal_vref"
 deck = "tests/cases/hot_codes/hot_codes_ideal_vref.sp"
 post = "python3 benches/measure.py codes 4 4"
+
+[[bench]]
+name = "leakage"
+deck = "tests/cases/hot_codes/leakage.sp"
+
+[[bench]]
+name = "sampling"
+deck = "benches/sampling.sp"
