@@ -8,8 +8,8 @@ import sys
 SEED = 20261224
 GROUPS = 4
 
-# code bands and how many code centres each gives; the ends stop 2 codes short of saturation
-# so that a 2 LSB error still shows
+# code bands and the number of code centres drawn from each
+# the ends stop 2 codes short of saturation, so that a 2 LSB error still shows
 BANDS = [
     ("low end", 2, 40, 5),
     ("first quarter", 236, 276, 2),

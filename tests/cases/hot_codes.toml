@@ -65,3 +65,17 @@ deck = "tests/cases/hot_codes/leakage.sp"
 [[bench]]
 name = "sampling"
 deck = "benches/sampling.sp"
+
+[[bench]]
+name = "supply"
+deck = "benches/supply.sp"
+post = "python3 benches/measure.py supply 2"
+
+[[bench]]
+name = "powerdown"
+deck = "benches/powerdown.sp"
+post = "python3 benches/measure.py powerdown 3e-6 4e-6"
+
+[[bench]]
+name = "top_plates"
+deck = "benches/top_plates.sp"

@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners hold process, supply and temperature together (tt, ss_hot, ss_cold, ff_cold). Each block's shortest bench was also run once, outside CI, at the crossings of the specification's ranges, with the scratch configuration `tests/cases/crossings.toml`. The comparator core is simulated extracted there too, and every other block is a schematic with estimated wire loads. All runs were made on 2026-12-24 on the design as committed with this record.
+The sign-off corners hold process, supply and temperature together (tt, ss_hot, ss_cold, ff_cold). Each block's shortest bench was also run once, outside CI, at the crossings of the specification's ranges, with the scratch configuration `tests/cases/crossings.toml`. The comparator core is simulated extracted there too, and every other block is a schematic with estimated wire loads. The block runs were made on 2026-12-24, before the MSB DAC switches were widened. The whole-converter rows marked "wider DAC switches" were made on 2026-12-25 on the design as committed with them, and the sampling bench then read a DAC settling of 3.4 ns at ff_hot_low (run fix_sampling_hot).
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -41,5 +41,8 @@ DC codes in fast mode at the hot fast crossing, where the first cut failed, with
 | dc_codes, ff_hot_low | now | codes 2 to 1021, common mode 0.45 V | 1 LSB (1 for 2) |
 | dc_codes_cm, ff_hot_low | now | codes 60 to 960, common mode 0.40 V | 1 LSB (59 for 60, 961 for 960) |
 | dc_codes_cm, ff_hot_low | now | codes 60 to 960, common mode 0.50 V | 1 LSB (59 for 60, 871 for 870, 961 for 960) |
+| dc_codes, ff_hot_low | wider DAC switches | codes 2 to 1021, common mode 0.45 V | 0 LSB |
+| hot_codes, ff_hot_low | before the wider DAC switches | 16 seeded codes near both ends, the quarters and mid-scale | 2 LSB in each of the four groups (7 for 9, 990 for 988) |
+| hot_codes, ff_hot_low | wider DAC switches | the same 16 codes | 1 LSB (26 for 27, 989 for 988, 749 for 748, 984 for 983) |
 
-The first cut's top plate rose above the 1.08 V supply after the first trial and leaked through the off top-plate switch, which gave 3 LSB at both ends of the range. The attenuation capacitor and the smaller top-plate switch mend it, and the rows top_plate_headroom and top_plate_droop now hold that case in every CI run. The 1 LSB left at the ends at 105 C comes from the off bottom-plate switches of the MSB, which leak toward an input near 0 V and pull that bottom plate about 1.5 mV below vref; it is inside the 2 LSB of the dc_codes row.
+The first cut's top plate rose above the 1.08 V supply after the first trial and leaked through the off top-plate switch, which gave 3 LSB at both ends of the range. The attenuation capacitor and the smaller top-plate switch mend it, and the rows top_plate_headroom and top_plate_droop now hold that case in every CI run. The 1 LSB left at the ends at 105 C came from the off bottom-plate sampling gates, which leak toward an input that has moved since sampling (5.9 uA from the MSB plate with 0.9 V across its gate). The DAC switch holding that plate turned the current into about 1.5 mV through 255 ohm to vref, or 2.5 mV through 421 ohm to vss. The hot_codes bench, whose input jumps across the range after each sampling, showed 2 LSB there. An ideal breaker in series with each bottom-plate gate removed the error and an ideal reference source did not. The DAC switches are now four times wider on the vref side and five times on the vss side (64 and 83 ohm for the MSB), and the project row hot_fast_codes holds the 16 codes of hot_codes to 1 LSB at this crossing in every CI run. These hot_codes and dc_codes runs were made with `signoff sim` at ff_cold with `--at temp=105 --at vdd=1.08`, which is ff_hot_low, on the schematics and the extracted core (runs base_g0 to base_g3, fix_hot_g0 to fix_hot_g3, fix_dc_codes_hot). The isolating runs use the scratch configuration `tests/cases/hot_codes.toml` and are listed in `doc/failures.md`.
