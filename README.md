@@ -47,6 +47,8 @@ The figures below come from the whole sign-off run that `make test` made on 2026
 | core_decision: drawn core alone (comparator_core.toml) | at most 3 ns | 1.13 ns | ss_hot | extracted |
 | layout_lub, layout_wide_space: project rule script (comparator_core.toml) | 0 | 0 | | drawn core |
 
+The MSB DAC switches were widened after that run, because the off bottom-plate sampling gates leak toward a moved input at the hot fast crossing and the switch resistance turned that current into 2 LSB of code error there (`doc/failures.md`). The changed design was run with `signoff sim` on 2026-12-25 (schematics, extracted core) for the rows its cells touch. The project row hot_fast_codes (16 seeded codes near both ends, the quarters and mid-scale in four groups, ff, 105 C, 1.08 V, fast mode, at most 1 LSB) reads 1, 1, 0 and 1 LSB. dc_codes reads 0 LSB at tt and at that crossing, dac_settling 5.00 ns at ss_hot, sampling_settling 168.6 ns at ss_hot, supply_current 204.7 uA and powerdown_current 0.083 uA at tt, and sndr 56.71 dB (fast) and 57.02 dB (slow). The table above still gives the earlier run.
+
 The supply figure leaves out the logic, which runs as RTL and draws nothing in the simulation. The stock flow's power report gives the logic 31.2 uA at 16 MHz and tt (`flow` bench, same run), so the converter draws 235.3 uA in all at tt in fast mode. The SNDR stretch row is missed. The comparator's noise estimate is 0.70 mV referred to the input, twice the plan's 0.35 mV, because the attenuation capacitor that keeps the top plates inside the rails scales the signal at the comparator by 0.587, and 59 dB would need about 0.4 mV. The recorded upset sweep (`doc/upset_sweep.md`) keeps every node of the core within 1.37 ns. The tail reference icmp carries 1 pF inside the core, and no hit on it upsets the decision in either polarity. The comparator rows were also run on the core's schematic, which carries no wire loads now that the core is drawn (`signoff sim signoff/skolatchsar.toml set_window comparator_speed comparator_offset --schematic`, 2026-12-24, with the icmp capacitor):
 
 | Row | Extracted (make test) | Schematic (--schematic run) |
@@ -131,7 +133,7 @@ Fast mode runs one conversion every 16 clocks. Slow mode runs the same conversio
 
 ## Verification
 
-The benches are plain ngspice decks in `benches/`, run by `signoff` at the corners of `signoff/skolatchsar.limits.toml` (tt, ss_hot, ss_cold, ff_cold). `signoff/skolatchsar.toml` lists the cells and benches and adds the project's own rows. The whole-converter benches (conversion, dc_codes, wakeup, supply, powerdown) write their waveforms to a table that `benches/measure.py` reads, and the three comparator benches share `benches/comparator_fixture.spice`, so that the schematic and the extracted core see the same bias, phases and loads, and the sampling and top_plates benches build both DAC sides from `benches/dac_side_fixture.spice`, wired as the top level. The top_plates bench holds the top plates through one conversion after the first trial at ff, 105 C and 1.08 V, the hot fast crossing. Noise figures from ngspice are estimates from `.noise`, because its devices are silent in transient. Open items are listed in `signoff/pending`, which `make test` prints.
+The benches are plain ngspice decks in `benches/`, run by `signoff` at the corners of `signoff/skolatchsar.limits.toml` (tt, ss_hot, ss_cold, ff_cold). `signoff/skolatchsar.toml` lists the cells and benches and adds the project's own rows. The whole-converter benches (conversion, dc_codes, hot_codes, wakeup, supply, powerdown) write their waveforms to a table that `benches/measure.py` reads, and the three comparator benches share `benches/comparator_fixture.spice`, so that the schematic and the extracted core see the same bias, phases and loads, and the sampling and top_plates benches build both DAC sides from `benches/dac_side_fixture.spice`, wired as the top level. The top_plates bench holds the top plates through one conversion after the first trial at ff, 105 C and 1.08 V, the hot fast crossing. The hot_codes deck is written by `benches/hot_codes.py` from a fixed seed, and each of its four groups is one run, whose input jumps across the range after each sampling. Noise figures from ngspice are estimates from `.noise`, because its devices are silent in transient. Open items are listed in `signoff/pending`, which `make test` prints.
 
 The comparator core is drawn by `layout/comparator_core.py` with klayout.db and the kit's PCells (`make layout` writes `build/layout/comparator_core.gds`, and its `--png` option the picture below). The input pair is common-centroid with dummies, the loads and both latches are mirrored about one axis, and every storage net (sp, sn, lp, ln, qp, qn, vsw, ap, an) is labelled so that benches can inject into it after extraction. `signoff/comparator_core.toml` checks the kit's DRC and LVS on it, extracts it, and holds its own rows: the core's decision time with phases and reference current from the bench, and the two rules that `layout/rules.py` measures on the layout as the specification words them (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines). Five planted faults are [[fault]] entries: a data register without reset (logic), a wake-up wait one clock short (logic, caught by the logic's bench), a sampling gate at minimum length (circuit), an input pair at a tenth of its width, whose lower gm raises the model's input-referred noise and drops its SNDR to about 50 dB (circuit, caught by the sndr row), and a crossed input pair in the layout script.
 
