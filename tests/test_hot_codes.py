@@ -1,6 +1,7 @@
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -96,3 +97,19 @@ def test_scratch_deck_with_the_ideal_reference_matches_its_generator(tmp_path):
     assert fresh.read_text() == (ROOT / "tests" / "cases" / "hot_codes" / "hot_codes_ideal_vref.sp").read_text()
     assert f".include {fixture}" in fresh.read_text()
     assert "rref vref_source vref 1e-3" in (ROOT / fixture).read_text()
+
+
+def test_post_line_expects_one_conversion_per_code_in_each_mode():
+    config = tomllib.loads((ROOT / "signoff" / "skolatchsar.toml").read_text())
+    bench = next(bench for bench in config["bench"] if bench["name"] == "hot_codes")
+    slots = len(hot_codes.groups()[0])
+    assert bench["post"] == f"python3 benches/measure.py codes {slots} {slots}"
+
+
+def test_row_reads_every_group_at_the_hot_fast_crossing():
+    config = tomllib.loads((ROOT / "signoff" / "skolatchsar.toml").read_text())
+    row = next(row for row in config["spec"] if row["name"] == "hot_fast_codes")
+    assert row["figure"] == "hot_codes.max_error_lsb"
+    assert row["at"]["group"] == list(range(hot_codes.GROUPS))
+    assert (row["at"]["temp"], row["at"]["vdd"], row["at"]["fast"]) == (105, 1.08, 1)
+    assert row["corners"] == ["ff_cold"] and row["max"] == 1
