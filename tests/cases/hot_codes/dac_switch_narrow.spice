@@ -1,3 +1,4 @@
+* the DAC switch as it was before the MSB widening, for comparison runs
 .subckt dac_switch vdd vss d sample vref bot k=1
 
 * sample inverter
