@@ -40,7 +40,7 @@ Each note gives what failed in simulation or in the layout checks, its cause and
 
 **Droop read from plate voltage depended on the time step.** At sub-nA currents the charge balance of the cap_cmim array moved with the transient's time step, so a droop read from the plate voltage came out anywhere from 0.14 to 0.24 LSB for the same circuit. The top_plates bench now integrates the charge that leaves each array and divides by the array capacitance from an AC run.
 
-**Codes off by 2 LSB at the hot fast crossing.** At ff, 105 C, 1.08 V and bcs passives in fast mode, codes near both ends of the range and a quarter into it came out up to 2 LSB off, low below mid-scale and high above it (hot_codes, runs base_g0 to base_g3, every group 2 LSB, for example 7 for 9 and 990 for 988). Each off bottom-plate sampling gate leaks toward an input that has moved since sampling, 5.9 uA for the MSB gate with 0.9 V across it (run leak_hot_narrow), and the DAC switch that holds the plate turns that current into an error through its 255 ohm to vref or 421 ohm to vss, about 1.5 mV and 2.5 mV on the MSB plate against a 0.88 mV step of one LSB on each side. An ideal breaker in series with every bottom-plate sampling gate gave 0 LSB on the same inputs (breaker_g0), while an ideal reference source left 2 LSB (idealvref_g0), so neither the reference nor the top plates cause it. The DAC switches are now 80 nm a unit of weight on the vref side and 20 nm on the vss side, four and five times the former widths, which gives the MSB 64 and 83 ohm (leak_hot_wide). The hot_fast_codes row reads 1, 1, 0 and 1 LSB on its four groups (fix_hot_g0 to fix_hot_g3), and the 1 LSB left is the same leakage, because the breaker takes group 1 to 0 LSB with the wider switches too (breaker_wide_g1). The isolating runs use the scratch configuration `tests/cases/hot_codes.toml`, whose `-D dac_switch=tests/cases/hot_codes/dac_switch_narrow.spice` gives the former switch. At that crossing the wider switches raise the supply current from 228.5 to 229.2 uA and the power-down current from 1.96 to 2.03 uA (narrow_supply_hot, fix_supply_hot, narrow_powerdown_hot, fix_powerdown_hot), and the DAC now settles in 5.0 ns at ss_hot against 12.7 ns before (fix_sampling_ss_hot).
+**Codes off by 2 LSB at the hot fast crossing.** At ff, 105 C, 1.08 V and bcs passives in fast mode, codes near both ends of the range and a quarter into it came out up to 2 LSB off, low below mid-scale and high above it (hot_codes, runs base_g0 to base_g3, every group 2 LSB, for example 7 for 9 and 990 for 988). Each off bottom-plate sampling gate leaks toward an input that has moved since sampling, 5.9 uA for the MSB gate with 0.9 V across it (run leak_hot_narrow), and the DAC switch that holds the plate turns that current into an error through its 255 ohm to vref or 421 ohm to vss, about 1.5 mV and 2.5 mV on the MSB plate against a 0.88 mV step of one LSB on each side. An ideal breaker in series with every bottom-plate sampling gate gave 0 LSB on the same inputs (breaker_g0), while an ideal reference source left 2 LSB (idealvref_g0), so neither the reference nor the top plates cause it. The DAC switches are now 80 nm a unit of weight on the vref side and 20 nm on the vss side, four and five times the former widths, which gives the MSB 64 and 83 ohm (leak_hot_wide). The hot_fast_codes row reads 1, 1, 0 and 1 LSB on its four groups (fix_hot_g0 to fix_hot_g3), and the 1 LSB left is the same leakage, because the breaker takes group 1 to 0 LSB with the wider switches too (breaker_wide_g1). What is left flows from vref through the 50 ohm reference source, which every plate at vref shares, so an ideal reference source with the wider switches gives 0 LSB on groups 0, 1 and 3 (idealvref_wide_g0, idealvref_wide_g1, idealvref_wide_g3), while switches twice as wide again still read 989 for 988 (wider_g0, `tests/cases/hot_codes/dac_switch_wider.spice`). The isolating runs use the scratch configuration `tests/cases/hot_codes.toml`, whose `-D dac_switch=tests/cases/hot_codes/dac_switch_narrow.spice` gives the former switch. At that crossing the wider switches raise the supply current from 228.5 to 229.2 uA and the power-down current from 1.96 to 2.03 uA (narrow_supply_hot, fix_supply_hot, narrow_powerdown_hot, fix_powerdown_hot), and the DAC now settles in 5.0 ns at ss_hot against 12.7 ns in the sign-off run of 2026-12-24 (fix_sampling_ss_hot).
 
 ## comparator_core and phase_gen
 
