@@ -47,7 +47,7 @@ The figures below come from the whole sign-off run that `make test` made on 2026
 | core_decision: drawn core alone (comparator_core.toml) | at most 3 ns | 1.13 ns | ss_hot | extracted |
 | layout_lub, layout_wide_space: project rule script (comparator_core.toml) | 0 | 0 | | drawn core |
 
-The MSB DAC switches were widened after that run, because the off bottom-plate sampling gates leak toward a moved input at the hot fast crossing and the switch resistance turned that current into 2 LSB of code error there (`doc/failures.md`). The changed design was run with `signoff sim` on 2026-12-25 (schematics, extracted core) for the rows its cells touch. The project row hot_fast_codes (16 seeded codes near both ends, the quarters and mid-scale in four groups, ff, 105 C, 1.08 V, fast mode, at most 1 LSB) reads 1, 1, 0 and 1 LSB. dc_codes reads 0 LSB at tt and at that crossing, dac_settling 5.00 ns at ss_hot, sampling_settling 168.6 ns at ss_hot, supply_current 204.7 uA and powerdown_current 0.083 uA at tt, and sndr 56.71 dB (fast) and 57.02 dB (slow). The table above still gives the earlier run.
+The MSB DAC switches were widened after that run, because the off bottom-plate sampling gates leak toward a moved input at the hot fast crossing and the switch resistance turned that current into 2 LSB of code error there (`doc/failures.md`). The changed design was run with `signoff sim` on 2026-12-25 (schematics, extracted core). The project row hot_fast_codes (16 seeded codes near both ends, the quarters and mid-scale in four groups, ff, 105 C, 1.08 V, fast mode, at most 1 LSB) reads 1, 1, 0 and 1 LSB. dc_codes reads 0 LSB at every corner and at that crossing, conversion_typical 0 LSB at tt in fast mode, wakeup 1.415 us at ss_cold in both modes, dac_settling at most 5.18 ns (ss_cold) and sampling_settling at most 168.6 ns (ss_hot) over the four corners, top_plate_droop 0.175 LSB, supply_current 204.7 uA and powerdown_current 0.083 uA at tt, and sndr 56.71 dB (fast) and 57.02 dB (slow). The other rows were not rerun, and the table above still gives the earlier run.
 
 The supply figure leaves out the logic, which runs as RTL and draws nothing in the simulation. The stock flow's power report gives the logic 31.2 uA at 16 MHz and tt (`flow` bench, same run), so the converter draws 235.3 uA in all at tt in fast mode. The SNDR stretch row is missed. The comparator's noise estimate is 0.70 mV referred to the input, twice the plan's 0.35 mV, because the attenuation capacitor that keeps the top plates inside the rails scales the signal at the comparator by 0.587, and 59 dB would need about 0.4 mV. The recorded upset sweep (`doc/upset_sweep.md`) keeps every node of the core within 1.37 ns. The tail reference icmp carries 1 pF inside the core, and no hit on it upsets the decision in either polarity. The comparator rows were also run on the core's schematic, which carries no wire loads now that the core is drawn (`signoff sim signoff/skolatchsar.toml set_window comparator_speed comparator_offset --schematic`, 2026-12-24, with the icmp capacitor):
 
