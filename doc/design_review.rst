@@ -216,7 +216,7 @@ The recorded sweep found that a 0.1 pC hit pulling icmp down upset the decision 
 Review of the built specification
 ---------------------------------
 
-With every locked row met, a review of the built design against the specification and its check found two figures with no margin where no row looked, and one part of the check not shown. A review of the plan for the work beyond the specification added P1. Each stood in ``signoff/pending`` until its row ran.
+With every locked row met, a review of the built design against the specification and its check found two figures with no margin where no row looked (G1 and G2), and one part of the check not shown (G3). A review of the plan for the work beyond the specification added P1. Each stood in ``signoff/pending`` until its row ran.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,16 @@ With every locked row met, a review of the built design against the specificatio
      - Severity
      - Fix
      - Covered by
+   * - G1
+     - At ss_cold, fast mode, 0.05 pC at 17.6 mV, the model's upset window ended 0.26 ns after the phi1 edge and the extracted core's 0.61 ns after it, 29.5% short on the unsafe side.
+     - serious
+     - The model's storage node is clipped at the settled swing of sp against sn (cmp_sat), regenerates with the measured slew current (cmp_tail), and holds in a release phase after the phi1 edge (cmp_latch_delay, cmp_tau_release). All four are measured per corner by ``model/params.py`` from the decision runs, and the decision is the sign of the node at the hand-off.
+     - The model_window bench, rows model_window_agreement at every corner in fast mode and model_window_agreement_slow at ss_cold, over 0.01, 0.05 and 0.1 pC at 5.2, 10.3 and 20.6 mV (25.5% at worst, ss_cold), and the extractor's tests with the clip and the release phase.
+   * - G2
+     - At ff, 105 C, 1.08 V with bcs passives, fast mode, codes near both ends and a quarter into the range erred by up to 2 LSB.
+     - serious
+     - The off bottom-plate sampling gates leak toward an input that has moved since sampling, and the DAC switch's resistance turned that current into a plate error. The MSB DAC switches are four (vref side) and five (vss side) times wider. The 1 LSB left is the same leakage drawn through the 50 ohm reference source.
+     - The hot_codes bench and row hot_fast_codes (16 seeded codes in four groups at that crossing, at most 1 LSB, 1 LSB at worst), with dc_codes, sampling_settling and dac_settling rerun on the wider switches.
    * - G3
      - The specification's check asks each feedback amplifier's stability to be shown. The bias's cold branch (XMv1 senses va and drives the gate of XMv2, whose source is va) is a feedback loop, and no bench showed its loop gain.
      - serious

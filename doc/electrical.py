@@ -27,6 +27,8 @@ ROWS = [
     ("sampling_ron_spread", "spread of the MSB sampling gate's Ron over 0 to 0.9 V", "", "schematic"),
     ("sampling_settling", "sampling settling to 1/4 LSB after a full-scale step", "", "schematic"),
     ("dac_settling", "DAC settling to 1/4 LSB, 50 ohm reference source", "", "schematic"),
+    ("hot_fast_codes", "code error, 16 seeded DC inputs near the ends, the quarters and mid-scale",
+     "ff, 105 C, 1.08 V, fast mode", "schematic, extracted core"),
     ("top_plate_headroom", "vdd minus the highest floating top plate", "ff, 105 C, 1.08 V",
      "schematic, extracted core"),
     ("top_plate_droop", "top-plate droop over one conversion, referred to the input", "ff, 105 C, 1.08 V",
