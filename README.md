@@ -18,7 +18,7 @@ The analog blocks are hand-written ngspice subcircuits on the kit's devices, and
 
 ## Results
 
-The figures below come from the whole sign-off run that `make test` made on 2026-12-24 (`signoff run` on `signoff/skolatchsar.toml` and on `signoff/comparator_core.toml`, both SIGNOFF PASS). The comparator core is drawn, and every bench that uses it simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. Worst is the worst value over the corners tt, ss_hot, ss_cold and ff_cold and both modes, where the row runs there.
+The figures below come from the whole sign-off run that `make test` made on 2026-12-25 (`signoff run` on `signoff/skolatchsar.toml` and on `signoff/comparator_core.toml`, both SIGNOFF PASS). The comparator core is drawn, and every bench that uses it simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. Worst is the worst value over the corners tt, ss_hot, ss_cold and ff_cold and both modes, where the row runs there.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -27,12 +27,12 @@ The figures below come from the whole sign-off run that `make test` made on 2026
 | decision_time: 0.9 mV after a full-scale opposite decision | at most 8 ns | 1.48 ns | ss_hot | extracted core |
 | offset_sigma: 30 mismatch samples | at most 4 mV | 3.14 mV | tt, slow mode | extracted core |
 | critical_time: 0.1 pC at 17.6 mV | at most 2 ns | 1.40 ns | ss_hot, both modes | extracted core |
-| model_agreement: model critical time against the extracted core | at most 30% | 20.3% | ss_cold, fast mode (set_window run of 2026-12-25) | model, extracted core |
-| model_window_agreement: model upset window against the extracted core, 0.01 to 0.1 pC at three inputs | at most 30% | 25.5% | ss_cold, slow mode (model_window runs of 2026-12-25) | model, extracted core |
+| model_agreement: model critical time against the extracted core | at most 30% | 20.3% | ss_cold, fast mode | model, extracted core |
+| model_window_agreement, model_window_agreement_slow: model upset window against the extracted core, 0.01 to 0.1 pC at three inputs (project rows) | at most 30% | 25.4%, 25.5% | ss_cold, fast and slow mode | model, extracted core |
 | bias_startup: within 2% after supply ramp or pd release | at most 1 us | 0.588 us | ss_hot, slow mode | schematic, extracted core as load |
 | wakeup: first correct code after pd release | at most 2 us | 1.415 us | ss_cold, both modes | schematic, extracted core |
-| supply_current: vdd plus vref, analog part | at most 300 uA | 204.1 uA | tt, fast mode | schematic, extracted core |
-| powerdown_current (stretch) | at most 1 uA | 0.081 uA | tt | schematic, extracted core |
+| supply_current: vdd plus vref, analog part | at most 300 uA | 204.7 uA | tt, fast mode | schematic, extracted core |
+| powerdown_current (stretch) | at most 1 uA | 0.083 uA | tt | schematic, extracted core |
 | sndr: near-Nyquist sine | at least 56 dB | 56.70 dB | tt, fast mode (57.02 dB slow) | model |
 | sndr_stretch (stretch, not met) | at least 59 dB | 56.70 dB | tt, fast mode | model |
 | logic_bench: self-checking bench around the model | 0 failures | 0 | Icarus | RTL, model |
@@ -41,16 +41,21 @@ The figures below come from the whole sign-off run that `make test` made on 2026
 | flow_violations: routing, DRC and antenna | 0 | 0 | | routed logic |
 | sampling_ron_spread (project row) | at most 70 ohm | 50.4 ohm | ss_cold | schematic |
 | sampling_settling, full-scale reversal (project row) | at most 312 ns | 168.6 ns | ss_hot | schematic |
-| dac_settling (project row) | at most 25 ns | 12.7 ns | ss_hot | schematic |
-| top_plate_headroom: vdd minus the highest floating top plate (project row) | at least 0 mV | 69.2 mV | ff, 105 C, 1.08 V | schematic, extracted core |
-| top_plate_droop: one held conversion, referred to the input (project row) | at most 0.25 LSB | 0.174 LSB | ff, 105 C, 1.08 V | schematic, extracted core |
+| dac_settling (project row) | at most 25 ns | 5.18 ns | ss_cold | schematic |
+| hot_fast_codes: 16 seeded DC inputs near the ends, the quarters and mid-scale (project row) | at most 1 LSB | 1 LSB | ff, 105 C, 1.08 V, fast mode | schematic, extracted core |
+| top_plate_headroom: vdd minus the highest floating top plate (project row) | at least 0 mV | 69.0 mV | ff, 105 C, 1.08 V | schematic, extracted core |
+| top_plate_droop: one held conversion, referred to the input (project row) | at most 0.25 LSB | 0.175 LSB | ff, 105 C, 1.08 V | schematic, extracted core |
 | offset_sigma_ss_cold: 30 mismatch samples (project row) | at most 4 mV | 2.54 mV | ss_cold, slow mode | extracted core |
+| bias_loop_phase_margin: cold-branch loop, cmp_en low and high (project row) | at least 60 deg | 74.7 deg | ff_cold | schematic, extracted core as load |
+| bias_loop_phase_margin_hot_fast, bias_loop_phase_margin_cold_slow (project rows) | at least 60 deg | 71.5 deg, 80.6 deg | ff, 105 C, 1.08 V; ss, -40 C, 1.32 V | schematic, extracted core as load |
+| bias_beta_loop_gain: largest loop gain of the beta multiplier (project row) | at most 0.8 | 0.543 | ss_hot | schematic, extracted core as load |
+| bias_icmp_ringing, bias_icmp_ringing_hot_fast: passes of icmp beyond 2% after a step (project rows) | 0 | 0 | every corner, ff, 105 C, 1.08 V | schematic, extracted core as load |
 | core_decision: drawn core alone (comparator_core.toml) | at most 3 ns | 1.13 ns | ss_hot | extracted |
 | layout_lub, layout_wide_space: project rule script (comparator_core.toml) | 0 | 0 | | drawn core |
 
-The MSB DAC switches were widened after that run, because the off bottom-plate sampling gates leak toward a moved input at the hot fast crossing and the switch resistance turned that current into 2 LSB of code error there (`doc/failures.md`). The changed design was run with `signoff sim` on 2026-12-25 (schematics, extracted core). The project row hot_fast_codes (16 seeded codes near both ends, the quarters and mid-scale in four groups, ff, 105 C, 1.08 V, fast mode, at most 1 LSB) reads 1, 1, 0 and 1 LSB. dc_codes reads 0 LSB at every corner and at that crossing, conversion_typical 0 LSB at tt in fast mode, wakeup 1.415 us at ss_cold in both modes, dac_settling at most 5.18 ns (ss_cold) and sampling_settling at most 168.6 ns (ss_hot) over the four corners, top_plate_droop 0.175 LSB, supply_current 204.7 uA and powerdown_current 0.083 uA at tt, and sndr 56.71 dB (fast) and 57.02 dB (slow). The other rows were not rerun, and the table above still gives the earlier run.
+The MSB DAC switches are four and five times wider than in the run of 2026-12-24, because the off bottom-plate sampling gates leak toward a moved input at the hot fast crossing and the switch resistance turned that current into 2 LSB of code error there (`doc/failures.md`). The project row hot_fast_codes (16 seeded codes near both ends, the quarters and mid-scale in four groups) reads 1, 1, 0 and 1 LSB, so it is met with no margin. The last LSB is the same leakage drawn through the 50 ohm reference source.
 
-The supply figure leaves out the logic, which runs as RTL and draws nothing in the simulation. The stock flow's power report gives the logic 31.2 uA at 16 MHz and tt (`flow` bench, same run), so the converter draws 235.3 uA in all at tt in fast mode. The SNDR stretch row is missed. The comparator's noise estimate is 0.70 mV referred to the input, twice the plan's 0.35 mV, because the attenuation capacitor that keeps the top plates inside the rails scales the signal at the comparator by 0.587, and 59 dB would need about 0.4 mV. The recorded upset sweep (`doc/upset_sweep.md`) keeps every node of the core within 1.37 ns. The tail reference icmp carries 1 pF inside the core, and no hit on it upsets the decision in either polarity. The comparator rows were also run on the core's schematic, which carries no wire loads now that the core is drawn (`signoff sim signoff/skolatchsar.toml set_window comparator_speed comparator_offset --schematic`, 2026-12-24, with the icmp capacitor):
+The supply figure leaves out the logic, which runs as RTL and draws nothing in the simulation. The stock flow's power report gives the logic 31.2 uA at 16 MHz and tt (`flow` bench, same run), so the converter draws 235.9 uA in all at tt in fast mode. The SNDR stretch row is missed. The comparator's noise estimate is 0.70 mV referred to the input, twice the plan's 0.35 mV, because the attenuation capacitor that keeps the top plates inside the rails scales the signal at the comparator by 0.587, and 59 dB would need about 0.4 mV. The recorded upset sweep (`doc/upset_sweep.md`) keeps every node of the core within 1.37 ns. The tail reference icmp carries 1 pF inside the core, and no hit on it upsets the decision in either polarity. The comparator rows were also run on the core's schematic, which carries no wire loads now that the core is drawn (`signoff sim signoff/skolatchsar.toml set_window comparator_speed comparator_offset --schematic`, 2026-12-24, with the icmp capacitor):
 
 | Row | Extracted (make test) | Schematic (--schematic run) |
 |---|---|---|

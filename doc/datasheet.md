@@ -74,7 +74,7 @@ rst_n clears the logic asynchronously, including data. While pd is high the bias
 | supply | 1.08 to 1.32 V |
 | temperature | -40 to 105 C |
 | sampling capacitance | 2.39 pF array and 1.68 pF attenuation capacitor on each side (tt block run of the model's parameters) |
-| supply current, tt, fast mode | 204.1 uA analog (vdd and vref) and 31.2 uA logic from the flow's power report, 235.3 uA in all |
+| supply current, tt, fast mode | 204.7 uA analog (vdd and vref) and 31.2 uA logic from the flow's power report, 235.9 uA in all |
 | comparator core area | 48.2 um by 84.7 um |
 | logic area | 4805 um2 of standard cells |
 
@@ -88,27 +88,36 @@ The table below holds every row of the specification and of the project at the c
 | comparator offset, sigma of 30 mismatch samples | tt, each mode | 3.13 | 3.14 | 3.14 | mV | at most 4 | extracted core |
 | comparator offset, sigma of 30 mismatch samples | ss_cold, each mode | 2.53 |  | 2.54 | mV | at most 4 | extracted core |
 | critical time, 0.1 pC at 17.6 mV, storage nodes | each mode | 0.963 | 1.12 | 1.4 | ns | at most 2 | extracted core |
-| model critical time against the extracted core | each mode | 4.55 | 5.98 | 17.6 | % | at most 30 | model, extracted core |
+| model critical time against the extracted core | each mode | 10.7 | 11.5 | 20.3 | % | at most 30 | model, extracted core |
+| model upset window against the extracted core, 0.01 to 0.1 pC, 5 to 20 LSB | fast mode | 13.2 | 15.2 | 25.4 | % | at most 30 | model, extracted core |
+| model upset window against the extracted core, same points | ss_cold, slow mode | 25.5 |  | 25.5 | % | at most 30 | model, extracted core |
 | bias settling to 2% after supply ramp or pd release | each mode | 0.353 | 0.51 | 0.588 | us | at most 1 | schematic, extracted core as load |
 | first correct code after pd release | ss_cold, each mode | 1.42 |  | 1.42 | us | at most 2 | schematic, extracted core |
-| vdd and vref current, analog part | tt, fast mode | 204.1 | 204.1 | 204.1 | uA | at most 300 | schematic, extracted core |
-| vdd and vref current in power-down | tt, 27 C | 0.0815 | 0.0815 | 0.0815 | uA | at most 1 (stretch) | schematic, extracted core |
+| vdd and vref current, analog part | tt, fast mode | 204.7 | 204.7 | 204.7 | uA | at most 300 | schematic, extracted core |
+| vdd and vref current in power-down | tt, 27 C | 0.0829 | 0.0829 | 0.0829 | uA | at most 1 (stretch) | schematic, extracted core |
 | SNDR, near-Nyquist sine, 0.5 dB below full scale | tt, each mode | 56.7 | 56.9 | 57.0 | dB | at least 56 | model |
 | SNDR, the stretch figure | tt, each mode | 56.7 | 56.9 | 57.0 | dB | at least 59 (stretch) | model |
 | spread of the MSB sampling gate's Ron over 0 to 0.9 V |  | 4.5 | 9.62 | 50.4 | ohm | at most 70 | schematic |
 | sampling settling to 1/4 LSB after a full-scale step |  | 52.0 | 109.1 | 168.6 | ns | at most 312 | schematic |
-| DAC settling to 1/4 LSB, 50 ohm reference source |  | 7.72 | 8.98 | 12.7 | ns | at most 25 | schematic |
-| vdd minus the highest floating top plate | ff, 105 C, 1.08 V | 69.2 |  | 69.2 | mV | at least 0 | schematic, extracted core |
-| top-plate droop over one conversion, referred to the input | ff, 105 C, 1.08 V | 0.174 |  | 0.174 | LSB | at most 0.25 | schematic, extracted core |
+| DAC settling to 1/4 LSB, 50 ohm reference source |  | 3.68 | 4.25 | 5.18 | ns | at most 25 | schematic |
+| code error, 16 seeded DC inputs near the ends, the quarters and mid-scale | ff, 105 C, 1.08 V, fast mode | 0 |  | 1 | LSB | at most 1 | schematic, extracted core |
+| vdd minus the highest floating top plate | ff, 105 C, 1.08 V | 69.0 |  | 69.0 | mV | at least 0 | schematic, extracted core |
+| top-plate droop over one conversion, referred to the input | ff, 105 C, 1.08 V | 0.175 |  | 0.175 | LSB | at most 0.25 | schematic, extracted core |
+| phase margin of the bias's cold-branch loop, cmp_en low and high |  | 74.7 | 77.2 | 82.3 | deg | at least 60 | schematic, extracted core as load |
+| phase margin of the cold-branch loop | ff, 105 C, 1.08 V | 71.5 |  | 72.8 | deg | at least 60 | schematic, extracted core as load |
+| phase margin of the cold-branch loop | ss, -40 C, 1.32 V | 80.6 |  | 81.2 | deg | at least 60 | schematic, extracted core as load |
+| largest loop gain of the beta multiplier over frequency |  | 0.514 | 0.527 | 0.543 | V/V | at most 0.8 | schematic, extracted core as load |
+| passes of icmp beyond 2% of its final value after a 100 nA step into the loop | cmp_en high | 0 | 0 | 0 |  | at most 0 | schematic, extracted core as load |
+| passes of icmp beyond 2% after the same step | ff, 105 C, 1.08 V, cmp_en high | 0 |  | 0 |  | at most 0 | schematic, extracted core as load |
 | failures of the logic's self-checking bench | Icarus | 0 | 0 | 0 |  | at most 0 | RTL |
 | unknown outputs after reset | Icarus | 0 | 0 | 0 |  | at most 0 | RTL |
 | worst setup slack, 5% derate | slow and fast Liberty | 6.18 | 6.18 | 6.18 | ns | at least 0 | routed logic |
 | worst hold slack, 5% derate | slow and fast Liberty | 0.132 | 0.132 | 0.132 | ns | at least 0 | routed logic |
 | routing and DRC violations |  | 0 | 0 | 0 |  | at most 0 | routed logic |
 
-Run: `make test` (`signoff run` on `signoff/skolatchsar.toml`, verdict SIGNOFF PASS), 2026-12-24. The table is generated by `doc/electrical.py` from that run's `build/signoff/skolatchsar/spec/values.csv` and `table.md`.
+Run: `make test` (`signoff run` on `signoff/skolatchsar.toml`, verdict SIGNOFF PASS), 2026-12-25. The table is generated by `doc/electrical.py` from that run's `build/signoff/skolatchsar/spec/values.csv` and `table.md`.
 
-The supply row leaves out the logic, which runs as RTL in every transistor-level simulation. Its current, 31.2 uA at 16 MHz and tt, comes from the power report of the stock flow (`flow` bench, same run) with 0.5 transitions a clock on the data inputs, and brings the total at tt in fast mode to 235.3 uA against the specification's 300 uA. The SNDR stretch figure of 59 dB is not met, as the real-number model section explains.
+The supply row leaves out the logic, which runs as RTL in every transistor-level simulation. Its current, 31.2 uA at 16 MHz and tt, comes from the power report of the stock flow (`flow` bench, same run) with 0.5 transitions a clock on the data inputs, and brings the total at tt in fast mode to 235.9 uA against the specification's 300 uA. The SNDR stretch figure of 59 dB is not met, as the real-number model section explains.
 
 ## Single-event upsets
 
@@ -206,7 +215,7 @@ The SNDR comes from a 4096-point record of a near-Nyquist sine (2039 cycles, 0.5
 | SFDR | 75.8 dB | 73.6 dB |
 | ENOB | 9.13 | 9.18 |
 
-All three are printed by the `model` bench of `make test` on 2026-12-24.
+All three are printed by the `model` bench of `make test` on 2026-12-25.
 
 The comparator noise is the largest term. Its estimate from `.noise` is 0.41 mV at the comparator, or 0.70 mV referred to the input through the top-plate attenuation. Two seeded transient runs of the extracted core, made before the 1 pF capacitor was added on icmp, give 0.366 mV (standard error 0.014 mV) by a probit fit of their decisions, 11% below the estimate ([noise_probit.md](noise_probit.md), `make probit`). The estimate is kept in the model, so its SNDR errs low, and the residual offsets of the two seeds suggest that the fit's standard error is too small. With `+ideal` (no mismatch, noise or tracking delay) the same record gives 61.6 dB, and without the comparator noise alone 61.1 dB (model runs at tt, seed 1, 2026-12-24, before a correction of the tracking delay that moved the full model's figure by 0.1 dB). The stretch figure of 59 dB is not met. It would need the input-referred comparator noise at about 0.4 mV, which the attenuation capacitor that keeps the top plates inside the rails makes 1.7 times harder to reach.
 
@@ -246,7 +255,7 @@ The logic was taken through the kit's stock OpenROAD flow (`flow/run.sh`, platfo
 | routing, DRC and antenna violations | 0 |
 | supply current at 16 MHz, typical | 31.2 uA (37.5 uW), 0.5 transitions a clock on the data inputs |
 
-These figures come from the `flow` bench of `make test` on 2026-12-24. The logic's current is not part of any transistor-level simulation, because the logic runs as RTL there. It is added to the analog supply figure in the electrical characteristics.
+These figures come from the `flow` bench of `make test` on 2026-12-25. The logic's current is not part of any transistor-level simulation, because the logic runs as RTL there. It is added to the analog supply figure in the electrical characteristics.
 
 ## Layout
 
