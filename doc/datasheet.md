@@ -131,7 +131,7 @@ The critical time is the widest window of hit times in which a 0.1 pC double-exp
 | qp, qn, wp, wn, vsw, t2, tail, icmp | no upset | no upset | no upset | no upset |
 | outp, outn (output buffer) | 0.18 ns | 0.34 ns | 0.18 ns | 0.34 ns |
 
-These are the widest windows of the recorded sweep (`make sweep`, 2026-12-24), on the extracted core with the bias and phase generator as schematics. The sign-off row (critical time at most 2 ns on the storage nodes) reaches 1.40 ns at ss_hot. The output buffer is upset only within about 0.3 ns before the clock edge at which the logic takes the decision.
+These are the widest windows of the recorded sweep (the runs of `make sweep`, 2026-12-25), on the extracted core with the bias and phase generator as schematics. The sign-off row (critical time at most 2 ns on the storage nodes) reaches 1.40 ns at ss_hot. The output buffer is upset only within about 0.3 ns before the clock edge at which the logic takes the decision.
 
 The tail reference icmp carries 1 pF of cap_cmim inside the core, so a 0.1 pC hit moves it by about 80 mV and the tail keeps running. icmp is hit in both polarities, because it also carries the p+ drains of the bias mirror. Without the capacitor a hit that pulled icmp down starved the tail and flipped decisions within 3.2 ns at ss_cold. Runs outside the recorded sweep (`SWEEP_NODES=icmp`, 2026-12-24) found no upset on icmp at ss_hot and ff_cold either.
 
