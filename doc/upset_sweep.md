@@ -12,14 +12,14 @@ Hit times run from the clock edge that starts tracking to the edge where the log
 
 ## Runs
 
-The sweep was run by `make sweep`, which runs `signoff sim tests/cases/upset_sweep.toml upset_sweep --corner CORNER --at fast=MODE` for each row, 5 at a time. The whole target took 0.7 hours of wall time.
+The sweep was run by `make sweep`, which runs `signoff sim tests/cases/upset_sweep.toml upset_sweep --corner CORNER --at fast=MODE` for each row, 2 at a time.
 
 | Corner | Mode | Date | Hit runs | Minutes | phi1 edge after the strobe | phi2 pulse from the phi1 edge |
 |---|---|---|---|---|---|---|
-| tt | fast | 2026-12-24 | 1346 | 41.7 | 171 ps | +0.127 to +2.264 ns |
-| ss_cold | fast | 2026-12-24 | 1346 | 43.0 | 256 ps | +0.201 to +2.518 ns |
-| tt | slow | 2026-12-24 | 1346 | 39.8 | 171 ps | +0.127 to +2.264 ns |
-| ss_cold | slow | 2026-12-24 | 1346 | 42.0 | 256 ps | +0.202 to +2.519 ns |
+| tt | fast | 2026-12-25 | 1346 | 41.8 | 171 ps | +0.127 to +2.264 ns |
+| ss_cold | fast | 2026-12-25 | 1346 | 42.9 | 256 ps | +0.201 to +2.518 ns |
+| tt | slow | 2026-12-25 | 1346 | 44.1 | 171 ps | +0.127 to +2.264 ns |
+| ss_cold | slow | 2026-12-25 | 1346 | 45.8 | 256 ps | +0.202 to +2.519 ns |
 
 ## Widest windows
 
@@ -65,10 +65,10 @@ The model window is that of the real-number model for the same hit, with the com
 
 | Node | Polarity | Input | Mode | Corner | Window from the phi1 edge (ns) | Width (ns) | Model window (ns) |
 |---|---|---|---|---|---|---|---|
-| sp | down | -17.6 mV | fast | tt | -0.592 to +0.389 | 0.981 | -0.736 to +0.320 |
-| sp | up | +17.6 mV | fast | tt | -0.695 to +0.433 | 1.128 | -0.736 to +0.320 |
-| sn | down | +17.6 mV | fast | tt | -0.592 to +0.389 | 0.981 | -0.736 to +0.320 |
-| sn | up | -17.6 mV | fast | tt | -0.692 to +0.430 | 1.122 | -0.736 to +0.320 |
+| sp | down | -17.6 mV | fast | tt | -0.592 to +0.389 | 0.981 | -0.598 to +0.395 |
+| sp | up | +17.6 mV | fast | tt | -0.695 to +0.433 | 1.128 | -0.598 to +0.395 |
+| sn | down | +17.6 mV | fast | tt | -0.592 to +0.389 | 0.981 | -0.598 to +0.395 |
+| sn | up | -17.6 mV | fast | tt | -0.692 to +0.430 | 1.122 | -0.598 to +0.395 |
 | lp | up | -17.6 mV | fast | tt | -0.327 to +0.464 | 0.791 | not covered |
 | ln | up | +17.6 mV | fast | tt | -0.330 to +0.467 | 0.797 | not covered |
 | ap | up | -17.6 mV | fast | tt | -0.227 to +0.411 | 0.637 | not covered |
@@ -77,10 +77,10 @@ The model window is that of the real-number model for the same hit, with the com
 | outp | up | -17.6 mV | fast | tt | +30.911 to +31.049 | 0.138 | not covered |
 | outn | down | -17.6 mV | fast | tt | +30.876 to +31.053 | 0.177 | not covered |
 | outn | up | +17.6 mV | fast | tt | +30.907 to +31.049 | 0.142 | not covered |
-| sp | down | -17.6 mV | fast | ss_cold | -0.567 to +0.558 | 1.125 | -0.702 to +0.427 |
-| sp | up | +17.6 mV | fast | ss_cold | -0.742 to +0.623 | 1.366 | -0.702 to +0.427 |
-| sn | down | +17.6 mV | fast | ss_cold | -0.567 to +0.561 | 1.128 | -0.702 to +0.427 |
-| sn | up | -17.6 mV | fast | ss_cold | -0.742 to +0.620 | 1.362 | -0.702 to +0.427 |
+| sp | down | -17.6 mV | fast | ss_cold | -0.567 to +0.558 | 1.125 | -0.548 to +0.542 |
+| sp | up | +17.6 mV | fast | ss_cold | -0.742 to +0.623 | 1.366 | -0.548 to +0.542 |
+| sn | down | +17.6 mV | fast | ss_cold | -0.567 to +0.561 | 1.128 | -0.548 to +0.542 |
+| sn | up | -17.6 mV | fast | ss_cold | -0.742 to +0.620 | 1.362 | -0.548 to +0.542 |
 | lp | up | -17.6 mV | fast | ss_cold | -0.286 to +0.683 | 0.969 | not covered |
 | ln | up | +17.6 mV | fast | ss_cold | -0.289 to +0.689 | 0.978 | not covered |
 | ap | up | -17.6 mV | fast | ss_cold | -0.161 to +0.589 | 0.750 | not covered |
@@ -89,10 +89,10 @@ The model window is that of the real-number model for the same hit, with the com
 | outp | up | -17.6 mV | fast | ss_cold | +30.631 to +30.968 | 0.338 | not covered |
 | outn | down | -17.6 mV | fast | ss_cold | +30.635 to +30.973 | 0.338 | not covered |
 | outn | up | +17.6 mV | fast | ss_cold | +30.631 to +30.968 | 0.338 | not covered |
-| sp | down | -17.6 mV | slow | tt | -0.592 to +0.386 | 0.978 | -0.736 to +0.320 |
-| sp | up | +17.6 mV | slow | tt | -0.695 to +0.427 | 1.122 | -0.736 to +0.320 |
-| sn | down | +17.6 mV | slow | tt | -0.595 to +0.386 | 0.981 | -0.736 to +0.320 |
-| sn | up | -17.6 mV | slow | tt | -0.695 to +0.427 | 1.122 | -0.736 to +0.320 |
+| sp | down | -17.6 mV | slow | tt | -0.592 to +0.386 | 0.978 | -0.598 to +0.395 |
+| sp | up | +17.6 mV | slow | tt | -0.695 to +0.427 | 1.122 | -0.598 to +0.395 |
+| sn | down | +17.6 mV | slow | tt | -0.595 to +0.386 | 0.981 | -0.598 to +0.395 |
+| sn | up | -17.6 mV | slow | tt | -0.695 to +0.427 | 1.122 | -0.598 to +0.395 |
 | lp | up | -17.6 mV | slow | tt | -0.323 to +0.461 | 0.784 | not covered |
 | ln | up | +17.6 mV | slow | tt | -0.327 to +0.464 | 0.791 | not covered |
 | ap | up | -17.6 mV | slow | tt | -0.220 to +0.408 | 0.628 | not covered |
@@ -101,10 +101,10 @@ The model window is that of the real-number model for the same hit, with the com
 | outp | up | -17.6 mV | slow | tt | +30.911 to +31.049 | 0.138 | not covered |
 | outn | down | -17.6 mV | slow | tt | +30.876 to +31.053 | 0.177 | not covered |
 | outn | up | +17.6 mV | slow | tt | +30.907 to +31.049 | 0.142 | not covered |
-| sp | down | -17.6 mV | slow | ss_cold | -0.567 to +0.555 | 1.122 | -0.702 to +0.423 |
-| sp | up | +17.6 mV | slow | ss_cold | -0.742 to +0.620 | 1.363 | -0.702 to +0.423 |
-| sn | down | +17.6 mV | slow | ss_cold | -0.567 to +0.558 | 1.125 | -0.702 to +0.423 |
-| sn | up | -17.6 mV | slow | ss_cold | -0.742 to +0.617 | 1.359 | -0.702 to +0.423 |
+| sp | down | -17.6 mV | slow | ss_cold | -0.567 to +0.555 | 1.122 | -0.548 to +0.539 |
+| sp | up | +17.6 mV | slow | ss_cold | -0.742 to +0.620 | 1.363 | -0.548 to +0.539 |
+| sn | down | +17.6 mV | slow | ss_cold | -0.567 to +0.558 | 1.125 | -0.548 to +0.539 |
+| sn | up | -17.6 mV | slow | ss_cold | -0.742 to +0.617 | 1.359 | -0.548 to +0.539 |
 | lp | up | -17.6 mV | slow | ss_cold | -0.283 to +0.683 | 0.966 | not covered |
 | ln | up | +17.6 mV | slow | ss_cold | -0.286 to +0.686 | 0.972 | not covered |
 | ap | up | -17.6 mV | slow | ss_cold | -0.155 to +0.589 | 0.744 | not covered |
@@ -176,21 +176,21 @@ Hit times from the phi1 edge, in ns, for the +17.6 mV input. Those of the -17.6 
 
 ## Top plates
 
-A hit on a top plate or on the drains of its switch is a conversion error rather than a comparator window. The whole converter (extracted comparator core, every other block a schematic) converted a DC input at the centre of code 600 eleven times in one run at tt in fast mode, with one 0.1 pC hit in each of conversions 2 to 10 and none in the first and last, whose codes agree. The run is `make sweep-plates` (`signoff sim tests/cases/upset_sweep.toml upset_plates --corner tt`), dated 2026-12-24.
+A hit on a top plate or on the drains of its switch is a conversion error rather than a comparator window. The whole converter (extracted comparator core, every other block a schematic) converted a DC input at the centre of code 600 eleven times in one run at tt in fast mode, with one 0.1 pC hit in each of conversions 2 to 10 and none in the first and last, whose codes agree. The run is `make sweep-plates` (`signoff sim tests/cases/upset_sweep.toml upset_plates --corner tt`), dated 2026-12-25.
 
 The hit time is given from the fall of the logic's sample signal, and the top-plate switch opens within a nanosecond of it. The plate step is the differential top-plate voltage 2 ns after the hit, less that of the unhit conversion at the same time after sampling. Once the switch is open it is Q over the whole top-plate capacitance. The top plates move against the input in bottom-plate sampling, so the step with its sign reversed and divided by the attenuation a = 0.587 of the array against that capacitance is the input that the hit imitates. It bounds the code error while enough bits remain to be decided.
 
 | Node | Polarity | Hit from the end of sampling (ns) | Bits decided before | Code | Unhit code | Error (LSB) | Plate step (mV) | Imitated input (LSB) |
 |---|---|---|---|---|---|---|---|---|
 | top_p | down | -146.5 | 0 | 600 | 600 | +0 | -21.74 | +21.1 |
-| top_p | down | -0.3 | 0 | 624 | 600 | +24 | -24.41 | +23.7 |
-| top_p | down | +13.5 | 0 | 624 | 600 | +24 | -24.19 | +23.4 |
-| top_p | down | +326.0 | 5 | 607 | 600 | +7 | -24.40 | +23.7 |
-| top_p | down | +576.0 | 9 | 601 | 600 | +1 | -24.41 | +23.7 |
-| top_p | up | +13.5 | 0 | 576 | 600 | -24 | +24.67 | -23.9 |
-| top_n | down | +13.5 | 0 | 576 | 600 | -24 | +24.63 | -23.9 |
-| top_n | up | +13.5 | 0 | 624 | 600 | +24 | -24.58 | +23.8 |
-| vcm | down | -0.3 | 0 | 600 | 600 | +0 | +1.40 | -1.4 |
+| top_p | down | -0.3 | 0 | 624 | 600 | +24 | -28.02 | +27.2 |
+| top_p | down | +13.5 | 0 | 624 | 600 | +24 | -24.05 | +23.3 |
+| top_p | down | +326.0 | 5 | 607 | 600 | +7 | -24.09 | +23.3 |
+| top_p | down | +576.0 | 9 | 601 | 600 | +1 | -24.09 | +23.3 |
+| top_p | up | +13.5 | 0 | 576 | 600 | -24 | +24.08 | -23.3 |
+| top_n | down | +13.5 | 0 | 576 | 600 | -24 | +24.07 | -23.3 |
+| top_n | up | +13.5 | 0 | 624 | 600 | +24 | -24.04 | +23.3 |
+| vcm | down | -0.3 | 0 | 600 | 600 | +0 | -2.99 | +2.9 |
 
 ## Failed runs
 
