@@ -114,6 +114,7 @@ DECISION_RUNS := $(addprefix curve-decision-,$(MODEL_CORNERS))
 .PHONY: plots curve-model curve-ramp $(DECISION_RUNS)
 
 plots: curve-model curve-ramp $(DECISION_RUNS)
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py --run "model bench, tt, fast mode (signoff sim, make plots, $(PLOT_DATE))" \
 	  spectrum $(wildcard build/curves/model/spec/model/tt_fast_1*/codes_fast_1.txt) 2039 doc/model_spectrum.png
 	$(PYTHON) doc/plots.py --run "benches/ramp.py, model/params/tt.params, seed 1 (make plots, $(PLOT_DATE))" \
