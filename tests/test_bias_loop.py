@@ -1,40 +1,17 @@
 import cmath
 import math
 import pathlib
-import re
-import shutil
-import subprocess
-import tempfile
 
 import pytest
 
+import spice_cases
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "bias_loop.sp"
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
-def control_block():
-    text = BENCH.read_text()
-    match = re.search(r"^\.control\n.*?^\.endc\n", text, re.S | re.M)
-    if not match:
-        raise RuntimeError(f"no .control block in {BENCH}")
-    return match.group(0)
 
 
 def run_case(name):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not installed")
-    with tempfile.TemporaryDirectory() as folder:
-        deck = pathlib.Path(folder) / "case.sp"
-        deck.write_text((CASES / name).read_text() + control_block() + ".end\n")
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in (result.stdout + result.stderr).splitlines():
-        found = FIGURE.match(line.strip())
-        if found:
-            figures[found.group(1)] = float(found.group(2))
-    return figures, result.stdout + result.stderr
+    return spice_cases.run_case(BENCH, name)
 
 
 def two_pole():
