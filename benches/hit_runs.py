@@ -105,13 +105,17 @@ class HitRuns:
             raise SearchError(f"wrong decision without a hit at {vin * 1e3:+.1f} mV")
         return Clocks(values["t_edge"], values["t_phi2"], values["t_end"])
 
+    @staticmethod
+    def bracket(clocks):
+        """Earliest and latest hit times that a window search runs."""
+        return clocks.edge - 3e-9, clocks.phi2_fall + 1e-9
+
     def window(self, vin, node, polarity, charge, clocks, candidates, guess=None, resolution=5e-12):
         """Hit times that flip the decision, or None; the search fails at its bracket.
 
         guess (early, late) starts each edge's search there, and candidates are the fallback."""
         sign = 1 if vin > 0 else -1
-        low = clocks.edge - 3e-9
-        high = clocks.phi2_fall + 1e-9
+        low, high = self.bracket(clocks)
         t_stop = high + 1.5e-9
 
         def flips(t_hit):

@@ -76,8 +76,9 @@ def main():
     for vin in INPUTS:
         clocks = core.reference(vin)
         edge = clocks.edge
-        low = edge - 3e-9 + 0.1e-9
-        high = clocks.phi2_fall + 1e-9 - 0.1e-9
+        # a guess stays inside the search's own bracket
+        low, high = core.bracket(clocks)
+        low, high = low + 0.1e-9, high - 0.1e-9
         candidates = [edge - 0.2e-9, edge, edge - 0.1e-9, edge + 0.1e-9, edge - 0.5e-9, clocks.phi2_rise]
         for charge in CHARGES:
             point = f"{charge * 1e12:.2f} pC at {vin * 1e3:+.1f} mV"

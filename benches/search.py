@@ -55,16 +55,7 @@ def find_window(flips, candidates, low, high, step=0.4e-9, resolution=5e-12):
 
     edges = []
     for direction, limit in ((-1, low), (1, high)):
-        last_in = inside
-        while True:
-            probe = last_in + direction * step
-            if (probe - limit) * direction >= 0:
-                probe = limit
-            if not flips(probe):
-                break
-            if probe == limit:
-                raise SearchError(f"window reaches its bracket at {limit:.4g}")
-            last_in = probe
+        last_in, probe = walk(flips, inside, direction, limit, step, growth=1)
         edges.append(bisect_edge(flips, last_in, probe, resolution))
     return edges[0], edges[1]
 
@@ -112,8 +103,8 @@ def guided_window(flips, guess, candidates, low, high, step=40e-12, resolution=1
     return first, bisect_edge(flips, last_in, outside, resolution)
 
 
-def walk(flips, inside, direction, limit, step):
-    """From a flipping hit time, step outward, doubling, to the first that does not flip."""
+def walk(flips, inside, direction, limit, step, growth=2):
+    """From a flipping hit time, step outward, each step growth times the last, to the first that does not flip."""
     size = step
     while True:
         probe = inside + direction * size
@@ -124,7 +115,7 @@ def walk(flips, inside, direction, limit, step):
         if probe == limit:
             raise SearchError(f"window reaches its bracket at {limit:.4g}")
         inside = probe
-        size *= 2
+        size *= growth
 
 
 def widest(windows):

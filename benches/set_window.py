@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
-from search import SearchError, widest
+from search import SearchError, widest, window_error
 from hit_runs import HitRuns
 import params
 from critical_time import model_window
@@ -76,7 +76,7 @@ def main():
         raise SearchError(f"the model has no window for the widest node, {name}")
     model_width = model[name][1] - model[name][0]
     print(f"model_tcrit_ns = {model_width * 1e9:.4f}")
-    print(f"model_error_pct = {abs(model_width - width) / width * 100:.2f}")
+    print(f"model_error_pct = {window_error(dict(windows)[name], model[name]):.2f}")
 
 
 if __name__ == "__main__":
