@@ -256,11 +256,14 @@ def release(gm_per_c, tau_plus, tau_minus, small, large):
         return crossing(gm_per_c * vin, tau_plus, tau_minus, delay_for(tau_release), tau_release, level) - time
 
     low, high = math.log(0.1 * tau_plus), math.log(1000 * tau_plus)
-    if miss(low) * miss(high) > 0:
+    at_low = miss(low)
+    if at_low * miss(high) > 0:
         raise SearchError("no release time constant puts both crossings of the core on time")
+    # low only moves to a point of its own sign, so that sign holds throughout
+    late_at_low = at_low > 0
     for _ in range(80):
         middle = (low + high) / 2
-        if (miss(middle) > 0) == (miss(low) > 0):
+        if (miss(middle) > 0) == late_at_low:
             low = middle
         else:
             high = middle
