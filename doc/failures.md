@@ -120,4 +120,4 @@ Each note gives what failed in simulation or in the layout checks, its cause and
 
 **Tail reference upset window of 3.2 ns.** The sweep found that a 0.1 pC hit pulling icmp down upsets the decision within 2.5 ns at tt and 3.2 ns at ss_cold. icmp falls from 0.42 V to below 0 V and is still at 0.29 V 3 ns later, the tail current stops, and the SR latch keeps the previous decision. The core now carries 1 pF of cap_cmim from icmp to its own vss, drawn below its bottom rail, so 0.1 pC moves icmp by about 0.1 V. Scratch runs with 0.5 to 4 pF on the extracted core found no upset on icmp, and the recorded sweep with 1 pF finds none in either polarity.
 
-**Core current average over one time point.** With 1 pF on icmp the slow-mode run at ss_cold took 1 ns steps in the idle stretch before the strobe, so the 2 ns average of the core current held a single point and ngspice refused it. The model's parameter run now averages over 20 ns in slow mode. The model run of `make sweep` at ss_cold in slow mode was repeated with the fix.
+**Core current average over one time point.** With 1 pF on icmp the slow-mode run at ss_cold took 1 ns steps in the idle stretch before the strobe, so the 2 ns average of the core current held a single point and ngspice refused it. The model's parameter run then averaged over 20 ns in slow mode, and the model run of `make sweep` at ss_cold in slow mode was repeated with the fix. The average has since gone, because the model's regeneration current now comes from the storage nodes' slew and not from the core's supply current.
