@@ -9,19 +9,21 @@ XMt tail icmp vss vss sg13_lv_nmos w=30u l=1u ng=15
 * it sits in the core, not the bias, so it returns to the tail's own vss with no route to the tail gate
 XCicmp icmp vss cap_cmim w=25.5u l=25.5u
 
-* input pair, 9 um2 each; longer would load the storage nodes past the tau+ budget
-XM1 sp inp tail vss sg13_lv_nmos w=12u l=0.75u ng=3
-XM2 sn inn tail vss sg13_lv_nmos w=12u l=0.75u ng=3
+* input pair near weak inversion: its gm divides every load's mismatch, which the kit's
+* 2 nm length spread on the 0.13 um loads makes the largest term at ff and 105 C
+XM1 sp inp tail vss sg13_lv_nmos w=24u l=0.5u ng=8
+XM2 sn inn tail vss sg13_lv_nmos w=24u l=0.5u ng=8
 
-* switched diode load, three times the cross pair for a track conductance near 0.4 mS.
+* switched diode load, near three times the cross pair for a track conductance near 0.5 mS.
 * the switch is wide because any drop across it hands the track current to the cross pair
 XMs vsw phi1b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
-XMd1 sp sp vsw vdd sg13_lv_pmos w=13u l=0.13u ng=2
-XMd2 sn sn vsw vdd sg13_lv_pmos w=13u l=0.13u ng=2
+XMd1 sp sp vsw vdd sg13_lv_pmos w=14u l=0.13u ng=2
+XMd2 sn sn vsw vdd sg13_lv_pmos w=14u l=0.13u ng=2
 
-* cross-coupled load, wide enough to carry the whole tail with the input pair saturated
-XMx1 sp sn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMx2 sn sp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* cross-coupled load, wide enough to carry the whole tail with the input pair saturated;
+* two fingers on one drain keep the storage nodes light
+XMx1 sp sn vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+XMx2 sn sp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 
 * second latch: pmos inputs suit the preamp's low common mode, and the series
 * inputs leave a decided latch alone whatever the preamp does afterwards.

@@ -99,6 +99,7 @@ class Slot:
     outer_gate: bool = False
     outer_drain: bool = False
     trunks: dict = field(default_factory=dict)
+    shift: int = None
 
 
 @dataclass
@@ -161,13 +162,13 @@ def read_netlist(path):
     return ports, parts
 
 
-def centroid_pattern(fingers):
-    """Finger order of a matched pair, with 'A' and 'B' on one centroid and 'D' for dummies."""
-    count = 2 * fingers + fingers % 2
-    middle = count // 2 if fingers % 2 else None
+def centroid_pattern(units):
+    """Order of a matched pair's units, with 'A' and 'B' on one centroid and 'D' for dummies."""
+    count = 2 * units + units % 2
+    middle = count // 2 if units % 2 else None
     places = [place for place in range(count) if place != middle]
     best = None
-    for chosen in itertools.combinations(places, fingers):
+    for chosen in itertools.combinations(places, units):
         others = [place for place in places if place not in chosen]
         if sum(chosen) != sum(others):
             continue
@@ -178,7 +179,7 @@ def centroid_pattern(fingers):
         if best is None or score < best[0]:
             best = (score, order)
     if best is None:
-        raise ValueError(f"no common-centroid order for {fingers} fingers")
+        raise ValueError(f"no common-centroid order for {units} units")
     return ["D"] + best[1] + ["D"]
 
 
@@ -278,7 +279,7 @@ def draw_mos(canvas, row, slot):
     origin = (slot.col + slot.count) * GRID if slot.mirror else slot.col * GRID
     outer = row.outer + row.facing * (row.height() - finger)
     trans = orientation(slot.mirror, row.facing, origin, outer)
-    shift = (slot.count * GRID - active.width()) // 20 * 10
+    shift = slot.shift if slot.shift is not None else (slot.count * GRID - active.width()) // 20 * 10
     canvas.place(cell, trans * db.Trans(shift, 0))
     nets, plan, layer = slot.nets, slot.plan, "m3"
     supply = "vss" if slot.kind == "nmos" else "vdd"
@@ -384,36 +385,42 @@ def mirrored(right, parts, canvas):
 def plan_rows(canvas, parts):
     rows = {name: Row(name, kind, facing, ()) for name, (kind, facing) in ROWS.items()}
 
-    # common-centroid input pair, one finger per slot
+    # common-centroid input pair in two-finger groups (source, gate, drain, gate, source)
     # gates and sources face the bias channel, so only the drains reach the preamp channel
     pair = {"A": parts["XM1"], "B": parts["XM2"], "D": parts["XM1"]}
-    order = centroid_pattern(int(parts["XM1"].size.get("ng", "1")))
+    fingers = int(parts["XM1"].size.get("ng", "1"))
+    if fingers % 2:
+        raise ValueError("the input pair is drawn in two-finger groups, so its finger count must be even")
+    width = nanometres(parts["XM1"].size["w"]) * 2 // fingers
+    _, active, strips, _ = mos_cell(canvas, "nmos", width, nanometres(parts["XM1"].size["l"]), 2)
+    pitch = strips[2][0] - strips[0][0]
+    columns = math.ceil(pitch / GRID)
+    order = centroid_pattern(fingers // 2)
     middle = len(order) // 2
     slots = []
     for place, letter in enumerate(order):
-        dummy = {"d": "vss", "g": "vss", "s": "vss", "b": "vss"} if letter == "D" else None
-        slot = mos_slot(canvas, pair[letter], fingers=1, nets=dummy, margin=370,
-                        plan=None if dummy else {"s": [0], "g": [2], "d": [2]}, columns=3)
-        slot.name, slot.outer_gate = (f"dummy{place}", False) if dummy else (pair[letter].name, True)
+        if letter == "D":
+            slot = mos_slot(canvas, pair[letter], fingers=1, nets=dict.fromkeys("dgsb", "vss"), margin=370)
+            slot.name = f"dummy{place}"
+        else:
+            plan = {"s": [0 if place < middle else columns - 1], "g": [columns // 2], "d": [columns // 2]}
+            slot = mos_slot(canvas, pair[letter], fingers=2, plan=plan)
+            slot.count, slot.outer_gate = columns, True
         slots.append(slot)
-
-    # drains face a finger of the same device and share its column, or else face a dummy
-    for place, slot in enumerate(slots[1:-1], 1):
-        if slot.name.startswith("dummy"):
-            continue
-        left, right = slots[place - 1].name, slots[place + 1].name
-        twin = slot.name in (left, right)
-        slot.mirror = left == slot.name if twin else left.startswith("dummy")
-        slot.plan["d"] = [3 if twin and (place < middle) != slot.mirror else 2]
-
-    # end dummies a column further off, clear of the drain beside them
-    slots[0].count += 2
-    slots[-1].count += 2
     total = sum(slot.count for slot in slots)
     if total % 2:
         slots[middle].count += 1
         total += 1
     line_up(slots, -total // 2)
+
+    # neighbouring groups overlap on their outer source strip, so each run of groups between dummies is one diffusion
+    # the two-finger pitch falls a little short of whole columns, so every group carries its own shift
+    runs = [list(run) for dummy, run in itertools.groupby(slots, lambda slot: slot.fingers == 1) if not dummy]
+    for run in runs:
+        shift = (sum(slot.count for slot in run) * GRID - (len(run) - 1) * pitch - active.width()) // 20 * 10
+        for slot in run:
+            slot.shift = shift
+            shift += pitch - slot.count * GRID
 
     # tail device mirrored, so that its drain column comes next to the pair
     tail, bias = mos_slot(canvas, parts["XMt"], mirror=True), mos_slot(canvas, parts["XMb"])
@@ -422,7 +429,7 @@ def plan_rows(canvas, parts):
     rows["input"].slots = [tail] + slots + [bias]
 
     # preamp load with the second latch inputs, supply switch halves at the ends
-    # the gap on the axis keeps every sp and sn column clear of the input pair's drain columns
+    # the gap on the axis keeps every sp and sn column off the input pair's drain columns of the other net
     switch = parts["XMs"]
     halves = int(switch.size.get("ng", "1")) // 2
     if halves * 2 != int(switch.size.get("ng", "1")):
@@ -565,14 +572,28 @@ def draw(netlist, gds, png=None):
     # extent
     caps = {slot.name: (slot.col + slot.count // 2) * GRID + GRID // 2
             for slot in rows["hold"].slots if slot.name in parts and parts[slot.name].model == "cap_cmim"}
-    hung = {name: part for name, part in parts.items() if part.model == "cap_cmim" and name not in caps}
     reach = max(nanometres(parts[name].size["w"]) // 2 + 600 for name in caps)
     starts = [slot.col * GRID for row in rows.values() for slot in row.slots]
     starts += [x - reach for x in caps.values()]
-    starts += [-nanometres(part.size["w"]) // 2 - 600 for part in hung.values()]
     ends = [(slot.col + slot.count) * GRID for row in rows.values() for slot in row.slots]
     ends += [x + reach for x in caps.values()]
-    ends += [nanometres(part.size["w"]) // 2 + 600 for part in hung.values()]
+
+    # the icmp capacitor stays on the axis unless its top plate misses the nearest icmp column,
+    # and then moves out just far enough to lie under it
+    hung = {}
+    for name, part in parts.items():
+        if part.model != "cap_cmim" or name in caps:
+            continue
+        top_net, bottom_net = part.nets
+        if bottom_net != "vss" or top_net not in tracks["bias"]:
+            raise ValueError(f"{name}: only a capacitor from a bias-channel net to vss is drawn below the rail")
+        drops = [terminal.x for terminal in wiring if terminal.net == top_net and "bias" in terminal.channels]
+        x = min(drops, key=abs)
+        half = nanometres(part.size["w"]) // 2
+        shift = max(0, abs(x) + 820 - (half - 150))
+        hung[name] = (x, shift if x > 0 else -shift)
+        starts.append(hung[name][1] - half - 600)
+        ends.append(hung[name][1] + half + 600)
     left, right = min(starts) - 2 * GRID, max(ends) + 2 * GRID
 
     # substrate and n-well tie rails
@@ -603,17 +624,11 @@ def draw(netlist, gds, png=None):
     # the icmp capacitor below the bottom rail, its top plate taken up to the track over a drain column
     # of the icmp diode, so that a hit there sees the capacitor through no wire
     floor = min(low for _, low, _ in rails) - 600
-    for name, part in hung.items():
+    for name, (x, centre) in hung.items():
+        part, top_net = parts[name], parts[name].nets[0]
         width, length = nanometres(part.size["w"]), nanometres(part.size["l"])
-        top_net, bottom_net = part.nets
-        if bottom_net != "vss" or top_net not in tracks["bias"]:
-            raise ValueError(f"{name}: only a capacitor from a bias-channel net to vss is drawn below the rail")
-        drops = [terminal.x for terminal in wiring if terminal.net == top_net and "bias" in terminal.channels]
-        x = min(drops, key=abs)
-        if abs(x) + 820 > width // 2 - 150:
-            raise ValueError(f"{name}: the nearest {top_net} column lies beyond the top plate")
         canvas.place(canvas.pcell("cmim", w=f"{width / 1000:g}u", l=f"{length / 1000:g}u"),
-                     db.Trans(-width // 2, floor - length))
+                     db.Trans(centre - width // 2, floor - length))
         wiring.append(plate_to_track(canvas, top_net, "bias", x, min(tracks["bias"][top_net]), floor - 980))
     if hung:
         canvas.box("m5", left, floor + 100, right, floor + 600)
