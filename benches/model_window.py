@@ -25,7 +25,8 @@ MAX_STEP = 4e-9
 
 # Only the hit that drives v(sp) - v(sn) against the decision is run on each node. The other
 # polarity pushes the node the way it already goes. A negative input mirrors the core and
-# swaps the roles of sp and sn, which are both hit, so one input sign is enough.
+# swaps the roles of sp and sn, which are both hit, so one input sign is enough. The model
+# runs both hits too, because a node pushed up recovers differently from one pushed down.
 HITS = (("sp", "up"), ("sn", "down"))
 
 
@@ -34,7 +35,7 @@ def guess_for(node, vin, charge, core, model):
 
     A neighbour already searched on the core (the previous charge, then the previous input, then
     the other node) is moved by the model's own shift between the two points; failing those, the
-    model's window is the guess."""
+    model's window is the guess. Both dictionaries are keyed by (node, input, charge)."""
     other = [name for name, _ in HITS if name != node]
     charges = [known for known in CHARGES if known < charge]
     inputs = [known for known in INPUTS if known < vin]
@@ -45,12 +46,12 @@ def guess_for(node, vin, charge, core, model):
         neighbours.append((node, inputs[-1], charge))
     neighbours += [(name, vin, charge) for name in other]
 
-    here = model.get((vin, charge))
+    here = model.get((node, vin, charge))
     for neighbour in neighbours:
         window = core.get(neighbour)
         if window is None:
             continue
-        there = model.get(neighbour[1:])
+        there = model.get(neighbour)
         if here is None or there is None:
             return window
         return window[0] + here[0] - there[0], window[1] + here[1] - there[1]
@@ -83,8 +84,8 @@ def main():
         for charge in CHARGES:
             point = f"{charge * 1e12:.2f} pC at {vin * 1e3:+.1f} mV"
 
-            # sp up and sn down are the same hit to the model, which has one differential node
-            model[(vin, charge)] = model_window(values, "sp", "up", 1, charge, vin, model_dir)
+            for node, polarity in HITS:
+                model[(node, vin, charge)] = model_window(values, node, polarity, 1, charge, vin, model_dir)
 
             windows = []
             for node, polarity in HITS:
@@ -103,9 +104,10 @@ def main():
                 sys.stdout.flush()
 
             (node, polarity), width = widest(windows)
-            error = window_error(dict(windows)[(node, polarity)] if width > 0 else None, model[(vin, charge)])
-            print(f"model {point}: {span(model[(vin, charge)])} from the phi1 edge, against core {node} {polarity},"
-                  f" error {error:.1f}%")
+            error = window_error(dict(windows)[(node, polarity)] if width > 0 else None, model[(node, vin, charge)])
+            for other, other_polarity in HITS:
+                print(f"model {other} {other_polarity} {point}: {span(model[(other, vin, charge)])} from the phi1 edge")
+            print(f"model {point} against core {node} {polarity}: error {error:.1f}%")
             errors.append((point, error))
             sys.stdout.flush()
 

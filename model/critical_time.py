@@ -9,6 +9,8 @@ from search import SearchError, find_window
 
 COMPARATOR = ("cmp_gm", "cmp_cp", "cmp_tau_plus", "cmp_tau_minus", "cmp_tail", "cmp_handoff", "cmp_sat",
               "cmp_latch_delay", "cmp_tau_release", "cmp_edge_delay")
+# without these the model leaves the nodes' own limits out of reach, as for parameter files made before them
+NODE_LIMITS = ("cmp_up_headroom", "cmp_up_current", "cmp_up_conductance", "cmp_down_peak")
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("sar_comparator_model.sv", "critical_time_tb.sv")]
 STROBE = 100e-9
 DECISION = re.compile(r"^decision time (\S+) edge (\S+) input (\S+) node (\S+) hit (\S+) charge (\S+) cmp (\S+)$",
@@ -27,7 +29,7 @@ class Comparator:
         self.params = os.path.join(workdir, "comparator.params")
         with open(self.params, "w") as handle:
             # noise and offset stay out of a window search
-            for name in COMPARATOR:
+            for name in COMPARATOR + tuple(name for name in NODE_LIMITS if name in params):
                 handle.write(f"{name} {float(params[name]):.9e}\n")
             handle.write("cmp_noise 0\ncmp_offset 0\n")
         self.binary = os.path.join(workdir, "comparator.vvp")

@@ -7,7 +7,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from search import SearchError, read_figures
+from search import SearchError, hit_pwl, read_figures
 
 VCM = 0.75
 LEAD = 3.5e-9
@@ -15,6 +15,13 @@ CRITICAL_INPUT = 17.6e-3
 SMALL_INPUT = 0.9e-3
 DECISION_FIGURES = ("t_strobe", "t_edge", "t_phi2", "t_handoff", "q_p", "q_n", "swing_end", "swing_peak", "t_quarter",
                     "t_three_quarters")
+HIT_FIGURES = ("t_hit", "sp_before", "d_before", "d_top", "t_top")
+UP_HIT_FIGURES = HIT_FIGURES + ("t_high", "t_low")
+# the largest charge of the window benches, long enough before the strobe for the node to come back
+HIT_CHARGE = 0.1e-12
+HIT_LEAD = 2.5e-9
+HIT_RISE = 10e-12
+HIT_FALL = 200e-12
 GROUPS = ("comparator", "noise", "dac", "tracking", "wakeup")
 TRACK_LEVELS = [0.0, 0.1, 0.2, 0.3, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9]
 NEEDS = {
@@ -179,6 +186,92 @@ def comparator_decisions(corner):
     return results
 
 
+def comparator_hits(corner):
+    """v(sp) - v(sn) after an up hit on sp and a down hit on sn in the track phase, at zero input."""
+    t_hit = corner.strobe_at - HIT_LEAD
+    strobe = f"vstb stb_src 0 pwl(0 0 {corner.strobe_at} 0 {corner.strobe_at + 100e-12} {corner.vdd})"
+    points = " ".join(f"{t:.6e} {i:.6e}" for t, i in hit_pwl(t_hit, HIT_CHARGE, HIT_RISE, HIT_FALL))
+    runs = {}
+    for polarity, node, ends in (("up", "sp", "vdd xfix.x1.sp"), ("down", "sn", "xfix.x1.sn 0")):
+        lines = fixture_lines(corner, f"{polarity} hit on {node} while tracking", VCM, VCM, strobe)
+        lines += [
+            f"ihit {ends} pwl({points})",
+            f".ic v(xfix.x1.qp)=0 v(xfix.x1.qn)={corner.vdd}",
+            ".control",
+            "set num_threads=1",
+            "save xfix.x1.sp xfix.x1.sn",
+            f"tran 5p {corner.strobe_at:.6e} 0 20p",
+            f'echo "t_hit = {t_hit:.6e}"',
+            "let d = v(xfix.x1.sp) - v(xfix.x1.sn)",
+            f"meas tran sp_before find v(xfix.x1.sp) at={t_hit - 10e-12:.6e}",
+            f"meas tran d_before find d at={t_hit - 10e-12:.6e}",
+            f"meas tran d_max max d from={t_hit:.6e} to={corner.strobe_at:.6e}",
+            f"meas tran top_at max_at d from={t_hit:.6e} to={corner.strobe_at:.6e}",
+            'echo "d_top = $&d_max"',
+            'echo "t_top = $&top_at"',
+        ]
+        if polarity == "up":
+            # sp comes back below the supply through three quarters and a quarter of its headroom
+            lines += [
+                f"let high = d_before + 0.75 * ({corner.vdd} - sp_before)",
+                f"let low = d_before + 0.25 * ({corner.vdd} - sp_before)",
+                f"meas tran t_high when d=$&high fall=1 from={t_hit:.6e}",
+                f"meas tran t_low when d=$&low fall=1 from={t_hit:.6e}",
+            ]
+        lines += [".endc", ".end"]
+        names = UP_HIT_FIGURES if polarity == "up" else HIT_FIGURES
+        runs[polarity] = simulate(corner, f"hit_{polarity}", lines, names)
+    return runs
+
+
+def hit_charge_between(start, stop):
+    """Charge of the specification's hit pulse delivered from start to stop after it begins."""
+    def delivered(age):
+        age = max(age, 0.0)
+        return HIT_CHARGE / (HIT_FALL - HIT_RISE) * (HIT_FALL * (1 - math.exp(-age / HIT_FALL))
+                                                     - HIT_RISE * (1 - math.exp(-age / HIT_RISE)))
+    return delivered(stop) - delivered(start)
+
+
+def hit_current_at(age):
+    if age <= 0:
+        return 0.0
+    return HIT_CHARGE / (HIT_FALL - HIT_RISE) * (math.exp(-age / HIT_FALL) - math.exp(-age / HIT_RISE))
+
+
+def node_limits(runs, cp, vdd):
+    """Headroom, recovery current and conductance above the supply of a node pushed up, and the
+    peak of a node pushed down.
+
+    Below the supply, cp dv/dt = i_hit - i_up while sp comes back through the middle half of its
+    headroom, so i_up is cp times the fall plus the hit's charge in that time, over the time. Above
+    the supply the reversed cross-coupled pmos adds g (v - headroom), and at the peak that and i_up
+    carry the whole hit current."""
+    up, down = runs["up"], runs["down"]
+    headroom = vdd - up["sp_before"]
+    up_peak = up["d_top"] - up["d_before"]
+    down_peak = down["d_top"] - down["d_before"]
+    if not 0 < headroom < vdd:
+        raise SearchError(f"sp tracks at {up['sp_before']:.3f} V, outside the supply")
+    if not headroom < up_peak < 2 * vdd:
+        raise SearchError(f"up hit moves v(sp) - v(sn) by {up_peak:.3f} V, not above the {headroom:.3f} V"
+                          " of headroom")
+    if not 0.02 * vdd < down_peak < up_peak:
+        raise SearchError(f"down hit moves v(sp) - v(sn) by {down_peak:.3f} V, outside 0.02 vdd to the up hit's"
+                          f" {up_peak:.3f} V")
+    duration = up["t_low"] - up["t_high"]
+    if not (up["t_hit"] < up["t_top"] < up["t_high"] and duration > 0):
+        raise SearchError(f"up hit recovers out of order: peak at {up['t_top']:.4g} s, three quarters at"
+                          f" {up['t_high']:.4g} s, a quarter at {up['t_low']:.4g} s")
+    charge = hit_charge_between(up["t_high"] - up["t_hit"], up["t_low"] - up["t_hit"])
+    current = (cp * 0.5 * headroom + charge) / duration
+    conductance = (hit_current_at(up["t_top"] - up["t_hit"]) - current) / (up_peak - headroom)
+    if conductance <= 0:
+        raise SearchError(f"the hit current at the peak is below the recovery current of {current * 1e6:.1f} uA")
+    return {"cmp_up_headroom": headroom, "cmp_up_current": current, "cmp_up_conductance": conductance,
+            "cmp_down_peak": down_peak}
+
+
 def comparator(corner):
     corner.require("comparator")
     small = comparator_small_signal(corner)
@@ -196,7 +289,7 @@ def comparator(corner):
     delay, tau_release = release(gm / small["node_c"], tau_plus, tau_minus,
                                  (SMALL_INPUT, 5e-3, small_run["t_5"] - small_run["t_edge"]),
                                  (CRITICAL_INPUT, 50e-3, decisions["plus"]["t_50"] - decisions["plus"]["t_edge"]))
-    return {
+    values = {
         "cmp_gm": gm,
         "cmp_cp": small["node_c"],
         "cmp_tau_plus": tau_plus,
@@ -209,6 +302,8 @@ def comparator(corner):
         "cmp_edge_delay": decisions["plus"]["t_edge"] - decisions["plus"]["t_strobe"],
         "cmp_offset": -small["node_offset"] / gain,
     }
+    values.update(node_limits(comparator_hits(corner), small["node_c"], corner.vdd))
+    return values
 
 
 def crossing(rate, tau_plus, tau_minus, delay, tau_release, level):
@@ -598,6 +693,11 @@ def figures(values):
                   ("regeneration_ua", values["cmp_tail"] * 1e6), ("handoff_ps", values["cmp_handoff"] * 1e12),
                   ("saturation_mv", values["cmp_sat"] * 1e3), ("edge_delay_ps", values["cmp_edge_delay"] * 1e12),
                   ("offset_mv", values["cmp_offset"] * 1e3)]
+    if "cmp_up_headroom" in values:
+        shown += [("up_headroom_mv", values["cmp_up_headroom"] * 1e3),
+                  ("up_current_ua", values["cmp_up_current"] * 1e6),
+                  ("up_conductance_ms", values["cmp_up_conductance"] * 1e3),
+                  ("down_peak_mv", values["cmp_down_peak"] * 1e3)]
     if "cmp_noise" in values:
         shown.append(("noise_estimate_uv", values["cmp_noise"] * 1e6))
     if "cap_top" in values:

@@ -1,11 +1,25 @@
 `timescale 1ns / 1ps
 
-// Preamp storage nodes as one differential node v = v(sp) - v(sn) of capacitance cmp_cp per side,
-// with t from the phi1 edge:
-//   track (t < 0):      cp dv/dt = -gm vin - (cp / tau+) v + i_hit
-//   release (t < td):   cp dv/dt = -gm vin - (cp / tau_r) v + i_hit
+// Preamp storage nodes sp and sn of capacitance cmp_cp each, with v = v(sp) - v(sn) and t from the
+// phi1 edge. Before the latch starts each node is stepped on its own, as its deviation d from the
+// track level (v = dp - dn), with tau = tau+ in track (t < 0) and tau_r in release (t < td):
+//   sp:                 cp ddp/dt = -gm vin / 2 - r(dp) + i_hit
+//   sn:                 cp ddn/dt = +gm vin / 2 - r(dn) + i_hit
+//   restoring current:  r(d) = (cp / tau) d                                 for d <= 0
+//                       r(d) = min((cp / tau) d, i_up) + g_up max(0, d - d_up)  for d > 0
+//   limit:              d >= -cmp_down_peak
+// From td on, the nodes are one differential node:
 //   latch (t >= td):    cp dv/dt = -gm vin + i_reg tanh(v cp / (tau- i_reg)) + i_hit
 //   limit:              |v| <= cmp_sat
+// i_hit is positive for an up hit (p+ drains) and negative for a down hit (n+ drains). A node pushed
+// up turns its diode load off and comes back at only i_up (cmp_up_current), the input device's
+// current. Once it passes the supply, d_up (cmp_up_headroom) above its track level, the other side's
+// cross-coupled pmos conducts in reverse and holds it there with g_up (cmp_up_conductance). A node
+// pushed down is held near its track level by the diode load, within cmp_down_peak, and comes back at
+// tau+. With these limits out of reach, the track and release phases are the linear single node of
+// tau+ and tau_r.
+// The clip at cmp_sat holds from td on only, because it is the rails' limit on the regenerated nodes
+// and an up hit lifts its node above the supply well before the edge.
 // The core's loads let go of the nodes gradually after the phi1 edge, so they only start to grow at
 // tau- after td (cmp_latch_delay). td and tau_r (cmp_tau_release) put the crossings of 5 mV at a
 // small input and of 50 mV at 17.6 mV where the core has them. i_reg (cmp_tail) is cp times the
@@ -33,6 +47,7 @@ module sar_comparator_model (
   bit hit_pending;
   real hit_time;
   real hit_charge;
+  bit hit_on_sp;
   string hit_node;
   string hit_polarity;
 
@@ -55,15 +70,14 @@ module sar_comparator_model (
     end
   end
 
-  // a hit pulling sp up or sn down raises v; up is what p+ drains collect, down n+ drains
+  // the charge is signed as the hit moves its node: up for p+ drains, down for n+ drains
   task automatic inject(input string node, input string polarity, input real at, input real charge);
-    real sign;
     if (charge <= 0.0) $fatal(1, "hit charge must be positive, got %g", charge);
-    if ((node == "sp" && polarity == "up") || (node == "sn" && polarity == "down")) sign = 1.0;
-    else if ((node == "sp" && polarity == "down") || (node == "sn" && polarity == "up")) sign = -1.0;
-    else $fatal(1, "hit on %s %s: the model covers sp and sn, up or down", node, polarity);
+    if ((node != "sp" && node != "sn") || (polarity != "up" && polarity != "down"))
+      $fatal(1, "hit on %s %s: the model covers sp and sn, up or down", node, polarity);
+    hit_on_sp = node == "sp";
     hit_time = at;
-    hit_charge = sign * charge;
+    hit_charge = polarity == "up" ? charge : -charge;
     hit_pending = 1;
   endtask
 
@@ -93,44 +107,99 @@ module sar_comparator_model (
     return charge / (HitFall - HitRise) * ($exp(-age / HitFall) - $exp(-age / HitRise));
   endfunction
 
-  // dv/dt at time at from the phi1 edge, in the phase that holds at time middle
-  function automatic real slope(input real at, input real middle, input real node, input real vin,
-                                input real hit_at, input real charge);
+  // latch phase
+  function automatic real latch_slope(input real at, input real node, input real vin, input real hit_at,
+                                      input real charge);
     real current;
     current = -cmp_gm * vin + hit_current(at - hit_at, charge);
-    if (middle < 0.0) current -= cmp_cp / cmp_tau_plus * node;
-    else if (middle < cmp_latch_delay) current -= cmp_cp / cmp_tau_release * node;
-    else current += cmp_tail * $tanh(node * cmp_cp / (cmp_tau_minus * cmp_tail));
+    current += cmp_tail * $tanh(node * cmp_cp / (cmp_tau_minus * cmp_tail));
     return current / cmp_cp;
   endfunction
 
-  // with a hit, the node is stepped (fourth-order Runge-Kutta) from the hit, or from the edge if the
+  // one node before the latch starts, in the phase that holds at time middle; drive is the input
+  // pair's share and the hit on this node
+  function automatic real side_slope(input real middle, input real side, input real drive);
+    real restoring;
+    restoring = cmp_cp / (middle < 0.0 ? cmp_tau_plus : cmp_tau_release) * side;
+    if (restoring > cmp_up_current) restoring = cmp_up_current;
+    if (side > cmp_up_headroom) restoring += cmp_up_conductance * (side - cmp_up_headroom);
+    return (drive - restoring) / cmp_cp;
+  endfunction
+
+  function automatic real side_limited(input real side);
+    return side < -cmp_down_peak ? -cmp_down_peak : side;
+  endfunction
+
+  // settled track deviation of one node under the input pair's share of current
+  function automatic real side_settled(input real drive);
+    if (drive > cmp_up_current) return cmp_up_headroom + (drive - cmp_up_current) / cmp_up_conductance;
+    return side_limited(drive * cmp_tau_plus / cmp_cp);
+  endfunction
+
+  // with a hit, the nodes are stepped (fourth-order Runge-Kutta) from the hit, or from the edge if the
   // hit comes later, to the hand-off. Steps fall on the edge and the latch start, each takes its phase
-  // from its middle, and each stage is clipped
+  // from its middle, and each stage is limited
   localparam real Step = 0.5e-12;
 
-  function automatic real node_with_hit(input real vin, input real hit_at, input real charge);
-    real boundary, middle, at, node, span, k1, k2, k3, k4;
+  task automatic node_with_hit(input real vin, input real hit_at, input real charge, input bit on_sp,
+                               output real node);
+    real middle, at, span, plus, minus, share, current;
+    real p1, p2, p3, p4, m1, m2, m3, m4, k1, k2, k3, k4, plus_stage, minus_stage;
+    real hit_plus [0:2];
+    real hit_minus [0:2];
     at = hit_at < 0.0 ? -Step * $ceil(-hit_at / Step) : 0.0;
-    node = limited(-cmp_gm * vin * cmp_tau_plus / cmp_cp);
-    while (at < cmp_handoff - 1.0e-16) begin
-      boundary = at < cmp_latch_delay - 1.0e-16 ? cmp_latch_delay : cmp_handoff;
-      span = at < 0.0 ? Step : (boundary - at < Step ? boundary - at : Step);
+    share = cmp_gm * vin / 2;
+    plus = side_settled(-share);
+    minus = side_settled(share);
+
+    // track and release, one node at a time
+    while (at < cmp_latch_delay - 1.0e-16) begin
+      span = at < 0.0 ? Step : (cmp_latch_delay - at < Step ? cmp_latch_delay - at : Step);
       middle = at + span / 2;
-      k1 = slope(at, middle, node, vin, hit_at, charge);
-      k2 = slope(middle, middle, limited(node + span / 2 * k1), vin, hit_at, charge);
-      k3 = slope(middle, middle, limited(node + span / 2 * k2), vin, hit_at, charge);
-      k4 = slope(at + span, middle, limited(node + span * k3), vin, hit_at, charge);
-      node = limited(node + span / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4));
+      for (int k = 0; k < 3; k++) begin
+        current = hit_current(at + k * span / 2 - hit_at, charge);
+        hit_plus[k] = on_sp ? current : 0.0;
+        hit_minus[k] = on_sp ? 0.0 : current;
+      end
+      p1 = side_slope(middle, plus, -share + hit_plus[0]);
+      m1 = side_slope(middle, minus, share + hit_minus[0]);
+      plus_stage = side_limited(plus + span / 2 * p1);
+      minus_stage = side_limited(minus + span / 2 * m1);
+      p2 = side_slope(middle, plus_stage, -share + hit_plus[1]);
+      m2 = side_slope(middle, minus_stage, share + hit_minus[1]);
+      plus_stage = side_limited(plus + span / 2 * p2);
+      minus_stage = side_limited(minus + span / 2 * m2);
+      p3 = side_slope(middle, plus_stage, -share + hit_plus[1]);
+      m3 = side_slope(middle, minus_stage, share + hit_minus[1]);
+      plus_stage = side_limited(plus + span * p3);
+      minus_stage = side_limited(minus + span * m3);
+      p4 = side_slope(middle, plus_stage, -share + hit_plus[2]);
+      m4 = side_slope(middle, minus_stage, share + hit_minus[2]);
+      plus = side_limited(plus + span / 6.0 * (p1 + 2.0 * p2 + 2.0 * p3 + p4));
+      minus = side_limited(minus + span / 6.0 * (m1 + 2.0 * m2 + 2.0 * m3 + m4));
       at += span;
       if (at > -Step / 2 && at < Step / 2) at = 0.0;
     end
-    return node;
-  endfunction
+
+    // latch, as one differential node
+    if (!on_sp) charge = -charge;
+    node = limited(plus - minus);
+    while (at < cmp_handoff - 1.0e-16) begin
+      span = cmp_handoff - at < Step ? cmp_handoff - at : Step;
+      middle = at + span / 2;
+      k1 = latch_slope(at, node, vin, hit_at, charge);
+      k2 = latch_slope(middle, limited(node + span / 2 * k1), vin, hit_at, charge);
+      k3 = latch_slope(middle, limited(node + span / 2 * k2), vin, hit_at, charge);
+      k4 = latch_slope(at + span, limited(node + span * k3), vin, hit_at, charge);
+      node = limited(node + span / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4));
+      at += span;
+    end
+  endtask
 
   // one decision at the strobe's rising edge; vin is v(inp) - v(inn) at the comparator
   task automatic decide(input real vin, input bit ready);
     real now, phi1_edge, noise, node, hit_at, charge;
+    bit on_sp;
     logic result;
     now = $realtime * 1.0e-9;
     phi1_edge = now + cmp_edge_delay;
@@ -139,14 +208,16 @@ module sar_comparator_model (
     // a hit belongs to the first decision whose hand-off comes after it
     charge = 0.0;
     hit_at = 0.0;
+    on_sp = 1;
     if (hit_pending && hit_time < phi1_edge + cmp_handoff) begin
       charge = hit_charge;
+      on_sp = hit_on_sp;
       hit_at = hit_time - phi1_edge;
       hit_pending = 0;
     end
 
     if (charge == 0.0) node = node_without_hit(vin + offset + noise);
-    else node = node_with_hit(vin + offset + noise, hit_at, charge);
+    else node_with_hit(vin + offset + noise, hit_at, charge, on_sp, node);
     result = ready ? node < 0.0 : 1'bx;
     if (trace)
       $display("decision time %.6e edge %.6e input %.6e node %.6e hit %.6e charge %.6e cmp %b",

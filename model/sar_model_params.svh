@@ -15,6 +15,10 @@ real cmp_handoff;
 real cmp_sat;
 real cmp_latch_delay;
 real cmp_tau_release;
+real cmp_up_headroom;
+real cmp_up_current;
+real cmp_up_conductance;
+real cmp_down_peak;
 real cmp_edge_delay;
 real cmp_noise;
 real cmp_offset;
@@ -25,6 +29,9 @@ real track_level [0:MaxTrackPoints-1];
 real track_delay [0:MaxTrackPoints-1];
 
 localparam real Unset = -1.0e300;
+
+// parameter files from before the per-node limits leave them out of reach
+localparam real OutOfReach = 1.0e3;
 
 task automatic clear_params;
   temperature = Unset;
@@ -41,6 +48,10 @@ task automatic clear_params;
   cmp_sat = Unset;
   cmp_latch_delay = Unset;
   cmp_tau_release = Unset;
+  cmp_up_headroom = OutOfReach;
+  cmp_up_current = OutOfReach;
+  cmp_up_conductance = OutOfReach;
+  cmp_down_peak = OutOfReach;
   cmp_edge_delay = Unset;
   cmp_noise = Unset;
   cmp_offset = Unset;
@@ -73,6 +84,10 @@ task automatic set_param(input string name, input real value, input string where
   else if (name == "cmp_sat") cmp_sat = value;
   else if (name == "cmp_latch_delay") cmp_latch_delay = value;
   else if (name == "cmp_tau_release") cmp_tau_release = value;
+  else if (name == "cmp_up_headroom") cmp_up_headroom = value;
+  else if (name == "cmp_up_current") cmp_up_current = value;
+  else if (name == "cmp_up_conductance") cmp_up_conductance = value;
+  else if (name == "cmp_down_peak") cmp_down_peak = value;
   else if (name == "cmp_edge_delay") cmp_edge_delay = value;
   else if (name == "cmp_noise") cmp_noise = value;
   else if (name == "cmp_offset") cmp_offset = value;
@@ -87,7 +102,9 @@ task automatic check_params(input string where, input bit whole);
   bit missing;
   missing = cmp_gm <= 0 || cmp_cp <= 0 || cmp_tau_plus <= 0 || cmp_tau_minus <= 0 || cmp_tail <= 0 || cmp_handoff <= 0
     || cmp_sat <= 0 || cmp_latch_delay < 0 || cmp_latch_delay >= cmp_handoff
-    || cmp_tau_release <= 0 || cmp_edge_delay <= 0 || cmp_noise < 0 || cmp_offset == Unset;
+    || cmp_tau_release <= 0 || cmp_up_headroom <= 0 || cmp_up_current <= 0 || cmp_up_conductance <= 0
+    || cmp_down_peak <= 0
+    || cmp_edge_delay <= 0 || cmp_noise < 0 || cmp_offset == Unset;
   if (whole) begin
     if (temperature <= 0 || cap_top <= 0 || cap_mismatch < 0 || cap_unit_area <= 0 || wakeup < 0
         || enable_settle < 0 || track_points < 1 || track_points > MaxTrackPoints)

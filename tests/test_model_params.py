@@ -195,3 +195,80 @@ def test_release_out_of_reach_or_garbled_fails():
     for bad in ((0.0, 5e-3, small[2]), (0.9e-3, 5e-3, -1e-12), (0.9e-3, -5e-3, small[2])):
         with pytest.raises(SearchError):
             params.release(gm_per_c, TAU_PLUS, TAU_MINUS, bad, large)
+
+
+def hit_case(name):
+    figures = params.UP_HIT_FIGURES if name.startswith("up") else params.HIT_FIGURES
+    with open(os.path.join(CASES, f"model_hit_{name}.log")) as handle:
+        return read_figures(handle.read(), figures)
+
+
+def pulse(age):
+    return 0.1e-12 / 190e-12 * (math.exp(-age / 200e-12) - math.exp(-age / 10e-12)) if age > 0 else 0.0
+
+
+def test_node_limits_known_answer():
+    cp, vdd = 45.53e-15, 1.08
+    found = params.node_limits({"up": hit_case("up"), "down": hit_case("down")}, cp, vdd)
+    headroom = vdd - 0.4863097
+    assert found["cmp_up_headroom"] == pytest.approx(headroom, rel=1e-6)
+    assert found["cmp_down_peak"] == pytest.approx(0.353128, rel=1e-5)
+
+    # the hit's charge between the crossings, by the midpoint rule
+    start, stop = 1.649266e-9 - 1e-9, 1.922118e-9 - 1e-9
+    count = 20000
+    step = (stop - start) / count
+    charge = sum(pulse(start + (k + 0.5) * step) for k in range(count)) * step
+    current = (cp * 0.5 * headroom + charge) / (stop - start)
+    assert found["cmp_up_current"] == pytest.approx(current, rel=1e-4)
+    assert found["cmp_up_current"] == pytest.approx(60.7e-6, rel=0.01)
+    conductance = (pulse(1.16307e-9 - 1e-9) - current) / (0.821254 - headroom)
+    assert found["cmp_up_conductance"] == pytest.approx(conductance, rel=1e-4)
+    assert found["cmp_up_conductance"] == pytest.approx(0.757e-3, rel=0.01)
+
+
+def test_node_limits_see_a_factor_two():
+    runs = {"up": hit_case("up"), "down": hit_case("down")}
+    right = params.node_limits(runs, 45.53e-15, 1.08)
+    doubled = params.node_limits(runs, 2 * 45.53e-15, 1.08)
+    # the fall's share of the current doubles, the hit's share does not
+    assert 1.4 < doubled["cmp_up_current"] / right["cmp_up_current"] < 1.9
+    slow = dict(runs["up"], t_low=runs["up"]["t_high"] + 2 * (runs["up"]["t_low"] - runs["up"]["t_high"]))
+    assert params.node_limits(dict(runs, up=slow), 45.53e-15, 1.08)["cmp_up_current"] < 0.6 * right["cmp_up_current"]
+
+
+def test_swapped_hits_or_crossings_fail():
+    up, down = hit_case("up"), hit_case("down")
+    with pytest.raises(SearchError):
+        params.node_limits({"up": dict(up, t_high=up["t_low"], t_low=up["t_high"]), "down": down}, 45.53e-15, 1.08)
+    with pytest.raises(SearchError):
+        params.node_limits({"up": dict(up, t_top=up["t_high"] + 1e-12), "down": down}, 45.53e-15, 1.08)
+    # a down hit swinging further than an up hit means the runs were swapped
+    swapped = dict(down, d_top=up["d_top"] + 0.01)
+    with pytest.raises(SearchError):
+        params.node_limits({"up": up, "down": swapped}, 45.53e-15, 1.08)
+
+
+def test_node_limits_out_of_range_fail():
+    up, down = hit_case("up"), hit_case("down")
+    for change in ({"sp_before": 1.2}, {"sp_before": -0.1}, {"d_top": 0.5}, {"d_top": -0.8}):
+        with pytest.raises(SearchError):
+            params.node_limits({"up": dict(up, **change), "down": down}, 45.53e-15, 1.08)
+    with pytest.raises(SearchError):
+        params.node_limits({"up": up, "down": dict(down, d_top=0.001)}, 45.53e-15, 1.08)
+    # a peak so late that the hit current there is below the recovery current leaves no conductance
+    with pytest.raises(SearchError):
+        params.node_limits({"up": dict(up, t_top=1.6e-9), "down": down}, 45.53e-15, 1.08)
+
+
+@pytest.mark.parametrize("name", ["up_missing", "up_garbled"])
+def test_missing_or_garbled_hit_run_fails(name):
+    with pytest.raises(SearchError):
+        hit_case(name)
+
+
+def test_hit_charge_between_known_answer():
+    assert params.hit_charge_between(0.0, 1e-6) == pytest.approx(0.1e-12, rel=1e-9)
+    assert params.hit_charge_between(200e-12, 400e-12) == pytest.approx(
+        0.1e-12 / 190e-12 * 200e-12 * (math.exp(-1) - math.exp(-2)), rel=1e-6)
+    assert params.hit_charge_between(400e-12, 200e-12) < 0

@@ -274,3 +274,115 @@ def test_release_parameters_missing_or_out_of_range_fail(tmp_path):
                 p[name] = value
         with pytest.raises(SearchError):
             model_window(p, "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+
+
+# node limits near those measured at ss_cold, on the linear comparator with a release phase
+LIMITS = {"cmp_up_headroom": 0.59, "cmp_up_current": 60e-6, "cmp_up_conductance": 0.76e-3, "cmp_down_peak": 0.35}
+
+
+def limited_params():
+    return dict(linear(), cmp_latch_delay=200e-12, cmp_tau_release=150e-12, **LIMITS)
+
+
+def stepped_sides(p, vin, charge, start, node, polarity, step=0.05e-12):
+    """v(sp) - v(sn) at the hand-off, by explicit Euler with each node on its own before the latch."""
+    gm, cp, tp, tr, td = (p[name] for name in ("cmp_gm", "cmp_cp", "cmp_tau_plus", "cmp_tau_release",
+                                                "cmp_latch_delay"))
+    headroom, recovery, conductance, down = (p[name] for name in LIMITS)
+    peak = charge / (FALL - RISE)
+    sides = {"sp": -gm * vin / 2 * tp / cp, "sn": gm * vin / 2 * tp / cp}
+    drives = {"sp": -gm * vin / 2, "sn": gm * vin / 2}
+    sign = 1.0 if polarity == "up" else -1.0
+    begin = min(start, 0.0)
+    count = int(round((p["cmp_handoff"] - begin) / step))
+    node_value = None
+    for index in range(count):
+        at = begin + index * step
+        age = at - start
+        hit = peak * (math.exp(-age / FALL) - math.exp(-age / RISE)) if age > 0 else 0.0
+        if at < td:
+            tau = tp if at < 0 else tr
+            for side in sides:
+                level = sides[side]
+                restoring = cp / tau * level
+                if level > 0:
+                    restoring = min(restoring, recovery) + conductance * max(0.0, level - headroom)
+                current = drives[side] - restoring + (sign * hit if side == node else 0.0)
+                sides[side] = max(-down, level + step * current / cp)
+            continue
+        if node_value is None:
+            node_value = sides["sp"] - sides["sn"]
+        toward = sign if node == "sp" else -sign
+        node_value += step * (-gm * vin + toward * hit + cp / p["cmp_tau_minus"] * node_value) / cp
+    return node_value
+
+
+def stepped_window(p, vin, charge, node, polarity):
+    flips = lambda t: stepped_sides(p, vin, charge, t, node, polarity) > 0
+    edges = []
+    for inner, outer in ((-0.3e-9, -2.0e-9), (-0.3e-9, 1.2e-9)):
+        while abs(inner - outer) > 1e-12:
+            middle = (inner + outer) / 2
+            inner, outer = (middle, outer) if flips(middle) else (inner, middle)
+        edges.append((inner + outer) / 2)
+    return tuple(edges)
+
+
+@pytest.mark.parametrize("node, polarity", [("sp", "up"), ("sn", "down")])
+def test_node_limits_known_answer(tmp_path, node, polarity):
+    p = limited_params()
+    expected = stepped_window(p, 17.6e-3, 0.1e-12, node, polarity)
+    found = model_window(p, node, polarity, 1, 0.1e-12, 17.6e-3, str(tmp_path))
+    assert found[0] == pytest.approx(expected[0], abs=6e-12)
+    assert found[1] == pytest.approx(expected[1], abs=6e-12)
+
+
+def test_up_hit_wider_than_down_hit(tmp_path):
+    # the node pushed up comes back at i_up, so an earlier up hit still reaches the edge
+    p = limited_params()
+    up = model_window(p, "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+    down = model_window(p, "sn", "down", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+    assert up[0] < down[0] - 100e-12
+    assert up[1] - up[0] > down[1] - down[0] + 100e-12
+
+    # on a negative input the nodes swap roles
+    assert model_window(p, "sn", "up", -1, 0.1e-12, 17.6e-3, str(tmp_path)) == pytest.approx(up, abs=5e-12)
+    assert model_window(p, "sp", "down", -1, 0.1e-12, 17.6e-3, str(tmp_path)) == pytest.approx(down, abs=5e-12)
+
+
+def test_each_limit_acts_on_its_own_polarity(tmp_path):
+    p = limited_params()
+    free = dict(p, cmp_up_headroom=1e3, cmp_up_current=1e3, cmp_up_conductance=1e3, cmp_down_peak=1e3)
+    windows = {}
+    for label, values in (("limited", p), ("free", free), ("up only", dict(free, cmp_up_headroom=0.59,
+                          cmp_up_current=60e-6, cmp_up_conductance=0.76e-3)), ("down only", dict(free, cmp_down_peak=0.05))):
+        windows[label] = {hit: model_window(values, *hit, 1, 0.1e-12, 17.6e-3, str(tmp_path))
+                          for hit in (("sp", "up"), ("sn", "down"))}
+    assert windows["up only"][("sp", "up")] == pytest.approx(windows["limited"][("sp", "up")], abs=1e-12)
+    assert windows["up only"][("sn", "down")] == pytest.approx(windows["free"][("sn", "down")], abs=1e-12)
+    assert windows["down only"][("sp", "up")] == pytest.approx(windows["free"][("sp", "up")], abs=1e-12)
+    # the hit's tail sets the early edge of a down hit, so only a clamp well inside its swing moves it
+    assert windows["down only"][("sn", "down")][0] > windows["free"][("sn", "down")][0] + 30e-12
+
+
+@pytest.mark.parametrize("extra", [{}, {"cmp_latch_delay": 200e-12, "cmp_tau_release": 150e-12},
+                                   {"cmp_tail": 130e-6}])
+def test_limits_out_of_reach_give_the_single_node(tmp_path, extra):
+    # with the limits far away both hits are the same hit of one differential node, as before them
+    p = dict(linear(), **extra)
+    free = dict(p, cmp_up_headroom=1e3, cmp_up_current=1e3, cmp_up_conductance=1e3, cmp_down_peak=1e3)
+    before = model_window(p, "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+    for node, polarity in (("sp", "up"), ("sn", "down")):
+        assert model_window(free, node, polarity, 1, 0.1e-12, 17.6e-3, str(tmp_path)) == pytest.approx(before,
+                                                                                                      abs=1e-12)
+    if not extra:
+        expected = analytic_window(p, 17.6e-3, 0.1e-12)
+        assert before[0] == pytest.approx(expected[0], abs=6e-12)
+        assert before[1] == pytest.approx(expected[1], abs=6e-12)
+
+
+@pytest.mark.parametrize("name", list(LIMITS))
+def test_node_limit_out_of_range_fails(tmp_path, name):
+    for value in (0.0, -1.0):
+        with pytest.raises(SearchError):
+            model_window(dict(limited_params(), **{name: value}), "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))

@@ -65,9 +65,21 @@ def test_worst_of_nothing_or_nan_fails():
 
 def test_guess_from_the_previous_charge_moved_by_the_model():
     core = {("sp", 5.2e-3, 0.01e-12): (-0.40e-9, 0.30e-9)}
-    model = {(5.2e-3, 0.01e-12): (-0.45e-9, 0.20e-9), (5.2e-3, 0.05e-12): (-0.80e-9, 0.48e-9)}
+    model = {("sp", 5.2e-3, 0.01e-12): (-0.45e-9, 0.20e-9), ("sp", 5.2e-3, 0.05e-12): (-0.80e-9, 0.48e-9)}
     guess = model_window.guess_for("sp", 5.2e-3, 0.05e-12, core, model)
     assert guess == (pytest.approx(-0.75e-9), pytest.approx(0.58e-9))
+
+
+def test_guess_from_the_other_node_moved_by_its_own_model_window():
+    # sp up and sn down differ in the model, so the shift is taken between the two nodes' windows
+    core = {("sn", 5.2e-3, 0.05e-12): (-0.50e-9, 0.50e-9)}
+    model = {("sp", 5.2e-3, 0.05e-12): (-0.75e-9, 0.50e-9), ("sn", 5.2e-3, 0.05e-12): (-0.50e-9, 0.50e-9)}
+    guess = model_window.guess_for("sp", 5.2e-3, 0.05e-12, core, model)
+    assert guess == (pytest.approx(-0.75e-9), pytest.approx(0.50e-9))
+    swapped = {("sp", 5.2e-3, 0.05e-12): model[("sn", 5.2e-3, 0.05e-12)],
+               ("sn", 5.2e-3, 0.05e-12): model[("sp", 5.2e-3, 0.05e-12)]}
+    assert model_window.guess_for("sp", 5.2e-3, 0.05e-12, core, swapped) == (pytest.approx(-0.25e-9),
+                                                                            pytest.approx(0.50e-9))
 
 
 def test_guess_prefers_the_previous_charge_then_input_then_node():
@@ -82,8 +94,9 @@ def test_guess_prefers_the_previous_charge_then_input_then_node():
 
 
 def test_guess_from_the_model_alone():
-    model = {(20.6e-3, 0.01e-12): (-0.2e-9, 0.1e-9)}
+    model = {("sp", 20.6e-3, 0.01e-12): (-0.2e-9, 0.1e-9)}
     assert model_window.guess_for("sp", 20.6e-3, 0.01e-12, {}, model) == (-0.2e-9, 0.1e-9)
+    assert model_window.guess_for("sn", 20.6e-3, 0.01e-12, {}, model) is None
     assert model_window.guess_for("sp", 20.6e-3, 0.01e-12, {("sp", 20.6e-3, 0.01e-12): None}, {}) is None
 
 
