@@ -11,6 +11,8 @@ ROWS = [
     ("offset_sigma", "comparator offset, sigma of 30 mismatch samples", "tt, each mode", "extracted core"),
     ("offset_sigma_ss_cold", "comparator offset, sigma of 30 mismatch samples", "ss_cold, each mode",
      "extracted core"),
+    ("offset_sigma_hot_fast", "comparator offset, sigma of 30 mismatch samples", "ff, 105 C, 1.08 V, each mode",
+     "extracted core"),
     ("critical_time", "critical time, 0.1 pC at 17.6 mV, storage nodes", "each mode", "extracted core"),
     ("model_agreement", "model critical time against the extracted core", "each mode", "model, extracted core"),
     ("model_window_agreement", "model upset window against the extracted core, 0.01 to 0.1 pC, 5 to 20 LSB",
