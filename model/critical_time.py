@@ -11,8 +11,11 @@ COMPARATOR = ("cmp_gm", "cmp_cp", "cmp_tau_plus", "cmp_tau_minus", "cmp_tail", "
               "cmp_latch_delay", "cmp_tau_release", "cmp_edge_delay")
 # without these the model leaves the nodes' own limits out of reach, as for parameter files made before them
 NODE_LIMITS = ("cmp_up_headroom", "cmp_up_current", "cmp_up_conductance", "cmp_down_peak")
+# without these the latch phase runs on cmp_gm and cmp_cp
+LATCH_STATE = ("cmp_latch_gm", "cmp_latch_cp")
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("sar_comparator_model.sv", "critical_time_tb.sv")]
 STROBE = 100e-9
+GRID = 10e-12
 DECISION = re.compile(r"^decision time (\S+) edge (\S+) input (\S+) node (\S+) hit (\S+) charge (\S+) cmp (\S+)$",
                       re.MULTILINE)
 
@@ -29,7 +32,7 @@ class Comparator:
         self.params = os.path.join(workdir, "comparator.params")
         with open(self.params, "w") as handle:
             # noise and offset stay out of a window search
-            for name in COMPARATOR + tuple(name for name in NODE_LIMITS if name in params):
+            for name in COMPARATOR + tuple(name for name in NODE_LIMITS + LATCH_STATE if name in params):
                 handle.write(f"{name} {float(params[name]):.9e}\n")
             handle.write("cmp_noise 0\ncmp_offset 0\n")
         self.binary = os.path.join(workdir, "comparator.vvp")
@@ -103,4 +106,8 @@ def model_window(params, node, polarity, sign, charge, vin, workdir):
     handoff = float(params["cmp_handoff"])
     low, high = -3e-9, handoff + 1e-9
     candidates = [-0.2e-9, 0.0, -0.5e-9, handoff / 2, -1.0e-9]
+    # a narrow window at a large input can fall between the candidates, so a grid finer than the
+    # narrowest window the bench compares against follows them
+    count = int((handoff + 1e-9) / GRID)
+    candidates += [-1e-9 + k * GRID for k in range(count + 1)]
     return find_window(flips, candidates, low, high)

@@ -104,9 +104,12 @@ def fixture_lines(corner, title, inp, inn, strobe, enable=None, pd="vpd pd_src 0
     ]
 
 
-def comparator_small_signal(corner):
-    """Track conductance, node capacitance and gain of the preamp, with phi1 high."""
-    lines = fixture_lines(corner, "preamp small signal", f"dc {VCM} ac 0", f"dc {VCM} ac 0", "vstb stb_src 0 0",
+def comparator_small_signal(corner, strobe=False):
+    """Conductance, node capacitance and gain of the preamp at its balanced point, with phi1 high, or
+    with the strobe held high (diode switch open), where the conductance is the latch's negative one."""
+    level = corner.vdd if strobe else 0
+    name = "latch_ac" if strobe else "preamp_ac"
+    lines = fixture_lines(corner, "preamp small signal", f"dc {VCM} ac 0", f"dc {VCM} ac 0", f"vstb stb_src 0 {level}",
                           enable=f"ven en_src 0 {corner.vdd}")
     lines += [
         "iprobe xfix.x1.sn xfix.x1.sp dc 0 ac 1",
@@ -131,7 +134,7 @@ def comparator_small_signal(corner):
         ".endc",
         ".end",
     ]
-    return simulate(corner, "preamp_ac", lines, ["node_offset", "track_g", "node_c", "gain"])
+    return simulate(corner, name, lines, ["node_offset", "track_g", "node_c", "gain"])
 
 
 def comparator_decisions(corner):
@@ -284,19 +287,23 @@ def comparator(corner):
     latched = [decisions[label] for label in ("plus", "minus")]
     saturation = saturation_voltage(latched, corner.vdd)
     gm = gain * small["track_g"]
+    latch_gm, latch_cp = latch_state(comparator_small_signal(corner, strobe=True), corner.vdd)
     tau_plus = small["node_c"] / small["track_g"]
     tau_minus = (small_run["t_50"] - small_run["t_5"]) / math.log(10)
     delay, tau_release = release(gm / small["node_c"], tau_plus, tau_minus,
                                  (SMALL_INPUT, 5e-3, small_run["t_5"] - small_run["t_edge"]),
-                                 (CRITICAL_INPUT, 50e-3, decisions["plus"]["t_50"] - decisions["plus"]["t_edge"]))
+                                 (CRITICAL_INPUT, 50e-3, decisions["plus"]["t_50"] - decisions["plus"]["t_edge"]),
+                                 latch_gm / latch_cp)
     values = {
         "cmp_gm": gm,
         "cmp_cp": small["node_c"],
+        "cmp_latch_gm": latch_gm,
+        "cmp_latch_cp": latch_cp,
         "cmp_tau_plus": tau_plus,
         "cmp_tau_minus": tau_minus,
         "cmp_latch_delay": delay,
         "cmp_tau_release": tau_release,
-        "cmp_tail": small["node_c"] * regeneration_slew(latched),
+        "cmp_tail": latch_cp * regeneration_slew(latched),
         "cmp_handoff": sum(handoffs) / 2,
         "cmp_sat": saturation,
         "cmp_edge_delay": decisions["plus"]["t_edge"] - decisions["plus"]["t_strobe"],
@@ -306,11 +313,30 @@ def comparator(corner):
     return values
 
 
-def crossing(rate, tau_plus, tau_minus, delay, tau_release, level):
+def latch_state(run, vdd):
+    """Input-pair gm and node capacitance with the strobe held high, from comparator_small_signal.
+
+    The balanced point is unstable there, so the conductance must come out negative and the nodes
+    must sit together, or the operating point has fallen to one side."""
+    missing = [name for name in ("node_offset", "track_g", "node_c", "gain") if name not in run]
+    if missing:
+        raise SearchError(f"latch state run lacks {', '.join(missing)}")
+    conductance, capacitance, gain = run["track_g"], run["node_c"], run["gain"]
+    if not (conductance < 0 and capacitance > 0 and gain > 0):
+        raise SearchError(f"latch state not regenerating: g {conductance:.3g}, c {capacitance:.3g}, gain {gain:.3g}")
+    if abs(run["node_offset"]) > 0.01 * vdd:
+        raise SearchError(f"latch state off balance by {run['node_offset'] * 1e3:.1f} mV")
+    return -gain * conductance, capacitance
+
+
+def crossing(rate, tau_plus, tau_minus, delay, tau_release, level, latch_rate=None):
     """Time from the phi1 edge at which |v(sp) - v(sn)| of the model reaches level, without a hit.
 
-    rate is gm vin / cp. The node leaves the track phase at rate tau+, relaxes towards rate tau_release
-    until the delay, and then grows at tau- (small-signal regeneration)."""
+    rate is gm vin / cp and latch_rate the same with the latch state's gm and cp (rate if None). The
+    node leaves the track phase at rate tau+, relaxes towards rate tau_release until the delay, and
+    then grows at tau- (small-signal regeneration) under latch_rate."""
+    if latch_rate is None:
+        latch_rate = rate
     start = rate * tau_plus
     steady = rate * tau_release
     at_delay = steady + (start - steady) * math.exp(-delay / tau_release)
@@ -318,16 +344,19 @@ def crossing(rate, tau_plus, tau_minus, delay, tau_release, level):
         if start >= level:
             return 0.0
         return -tau_release * math.log((steady - level) / (steady - start))
-    return delay + tau_minus * math.log((level + rate * tau_minus) / (at_delay + rate * tau_minus))
+    return delay + tau_minus * math.log((level + latch_rate * tau_minus) / (at_delay + latch_rate * tau_minus))
 
 
-def release(gm_per_c, tau_plus, tau_minus, small, large):
+def release(gm_per_c, tau_plus, tau_minus, small, large, latch_gm_per_c=None):
     """Latch delay and release time constant that put the model's crossings where the core's are.
 
     small and large are (input, level, time from the phi1 edge) of the core's nodes. For each release
     time constant the delay is set by the small input's crossing, and the time constant is the one at
     which the large input crosses on time. The large input's crossing only depends on the time
-    constant if it falls inside the release phase, so it must reach its level there."""
+    constant if it falls inside the release phase, so it must reach its level there. The latch phase
+    runs at latch_gm_per_c (gm_per_c if None)."""
+    if latch_gm_per_c is None:
+        latch_gm_per_c = gm_per_c
     for vin, level, time in (small, large):
         if not (vin > 0 and level > 0 and time > 0):
             raise SearchError(f"crossing of {level * 1e3:.0f} mV at {vin * 1e3:.1f} mV not after the edge: {time:.4g} s")
@@ -335,11 +364,11 @@ def release(gm_per_c, tau_plus, tau_minus, small, large):
     def delay_for(tau_release):
         vin, level, time = small
         low, high = 0.0, time
-        if crossing(gm_per_c * vin, tau_plus, tau_minus, low, tau_release, level) > time:
+        if crossing(gm_per_c * vin, tau_plus, tau_minus, low, tau_release, level, latch_gm_per_c * vin) > time:
             raise SearchError(f"the core's nodes reach {level * 1e3:.0f} mV sooner than the model can")
         for _ in range(80):
             middle = (low + high) / 2
-            if crossing(gm_per_c * vin, tau_plus, tau_minus, middle, tau_release, level) < time:
+            if crossing(gm_per_c * vin, tau_plus, tau_minus, middle, tau_release, level, latch_gm_per_c * vin) < time:
                 low = middle
             else:
                 high = middle
@@ -348,7 +377,8 @@ def release(gm_per_c, tau_plus, tau_minus, small, large):
     def miss(log_tau):
         tau_release = math.exp(log_tau)
         vin, level, time = large
-        return crossing(gm_per_c * vin, tau_plus, tau_minus, delay_for(tau_release), tau_release, level) - time
+        return crossing(gm_per_c * vin, tau_plus, tau_minus, delay_for(tau_release), tau_release, level,
+                        latch_gm_per_c * vin) - time
 
     low, high = math.log(0.1 * tau_plus), math.log(1000 * tau_plus)
     at_low = miss(low)
@@ -693,6 +723,8 @@ def figures(values):
                   ("regeneration_ua", values["cmp_tail"] * 1e6), ("handoff_ps", values["cmp_handoff"] * 1e12),
                   ("saturation_mv", values["cmp_sat"] * 1e3), ("edge_delay_ps", values["cmp_edge_delay"] * 1e12),
                   ("offset_mv", values["cmp_offset"] * 1e3)]
+    if "cmp_latch_gm" in values:
+        shown += [("latch_gm_ms", values["cmp_latch_gm"] * 1e3), ("latch_cp_ff", values["cmp_latch_cp"] * 1e15)]
     if "cmp_up_headroom" in values:
         shown += [("up_headroom_mv", values["cmp_up_headroom"] * 1e3),
                   ("up_current_ua", values["cmp_up_current"] * 1e6),

@@ -8,8 +8,9 @@
 //   restoring current:  r(d) = (cp / tau) d                                 for d <= 0
 //                       r(d) = min((cp / tau) d, i_up) + g_up max(0, d - d_up)  for d > 0
 //   limit:              d >= -cmp_down_peak
-// From td on, the nodes are one differential node:
-//   latch (t >= td):    cp dv/dt = -gm vin + i_reg tanh(v cp / (tau- i_reg)) + i_hit
+// From td on, the nodes are one differential node, with the input pair's gm_l and the node
+// capacitance cp_l of the latch state (cmp_latch_gm and cmp_latch_cp, strobe held high):
+//   latch (t >= td):    cp_l dv/dt = -gm_l vin + i_reg tanh(v cp_l / (tau- i_reg)) + i_hit
 //   limit:              |v| <= cmp_sat
 // i_hit is positive for an up hit (p+ drains) and negative for a down hit (n+ drains). A node pushed
 // up turns its diode load off and comes back at only i_up (cmp_up_current), the input device's
@@ -21,13 +22,15 @@
 // The clip at cmp_sat holds from td on only, because it is the rails' limit on the regenerated nodes
 // and an up hit lifts its node above the supply well before the edge.
 // The core's loads let go of the nodes gradually after the phi1 edge, so they only start to grow at
-// tau- after td (cmp_latch_delay). td and tau_r (cmp_tau_release) put the crossings of 5 mV at a
-// small input and of 50 mV at 17.6 mV where the core has them. i_reg (cmp_tail) is cp times the
-// nodes' measured slew while they part, about half the tail current, because the input pair still
-// splits the tail. The rails clip v at cmp_sat, so a late hit can still reverse a regenerated node,
-// and the decision is the sign of v at the hand-off to the second latch. Each decision adds a seeded
-// draw of cmp_noise to vin, which is an estimate from .noise, because ngspice devices are silent in
-// a transient.
+// tau- after td (cmp_latch_delay). td and tau_r (cmp_tau_release) put the crossings of 5 mV at a small
+// input and of 50 mV at 17.6 mV where the core has them. i_reg (cmp_tail) is cp_l times the nodes'
+// measured slew while they part, about half the tail current, because the input pair still splits the
+// tail. With the diode switch open the input pair's gm is lower and the nodes' capacitance higher than
+// in track (by 8% and 11% at ss_hot), and that state sets the narrow window of a small hit at a large
+// input. The rails clip v at cmp_sat, so a late hit can still reverse a regenerated node, and
+// the decision is the sign of v at the hand-off to the second latch. Each decision adds a seeded draw
+// of cmp_noise to vin, which is an estimate from .noise, because ngspice devices are silent in a
+// transient.
 module sar_comparator_model (
     output logic cmp
 );
@@ -93,7 +96,7 @@ module sar_comparator_model (
     released = -cmp_gm * vin * cmp_tau_release / cmp_cp;
     released += (settled - released) * $exp(-cmp_latch_delay / cmp_tau_release);
     growth = $exp((cmp_handoff - cmp_latch_delay) / cmp_tau_minus);
-    return growth * released - cmp_gm * vin * cmp_tau_minus / cmp_cp * (growth - 1.0);
+    return growth * released - cmp_latch_gm * vin * cmp_tau_minus / cmp_latch_cp * (growth - 1.0);
   endfunction
 
   function automatic real limited(input real node);
@@ -111,9 +114,9 @@ module sar_comparator_model (
   function automatic real latch_slope(input real at, input real node, input real vin, input real hit_at,
                                       input real charge);
     real current;
-    current = -cmp_gm * vin + hit_current(at - hit_at, charge);
-    current += cmp_tail * $tanh(node * cmp_cp / (cmp_tau_minus * cmp_tail));
-    return current / cmp_cp;
+    current = -cmp_latch_gm * vin + hit_current(at - hit_at, charge);
+    current += cmp_tail * $tanh(node * cmp_latch_cp / (cmp_tau_minus * cmp_tail));
+    return current / cmp_latch_cp;
   endfunction
 
   // one node before the latch starts, in the phase that holds at time middle; drive is the input

@@ -8,6 +8,8 @@ real cap_mismatch;
 real cap_unit_area;
 real cmp_gm;
 real cmp_cp;
+real cmp_latch_gm;
+real cmp_latch_cp;
 real cmp_tau_plus;
 real cmp_tau_minus;
 real cmp_tail;
@@ -41,6 +43,8 @@ task automatic clear_params;
   cap_unit_area = Unset;
   cmp_gm = Unset;
   cmp_cp = Unset;
+  cmp_latch_gm = Unset;
+  cmp_latch_cp = Unset;
   cmp_tau_plus = Unset;
   cmp_tau_minus = Unset;
   cmp_tail = Unset;
@@ -77,6 +81,8 @@ task automatic set_param(input string name, input real value, input string where
   else if (name == "cap_unit_area") cap_unit_area = value;
   else if (name == "cmp_gm") cmp_gm = value;
   else if (name == "cmp_cp") cmp_cp = value;
+  else if (name == "cmp_latch_gm") cmp_latch_gm = value;
+  else if (name == "cmp_latch_cp") cmp_latch_cp = value;
   else if (name == "cmp_tau_plus") cmp_tau_plus = value;
   else if (name == "cmp_tau_minus") cmp_tau_minus = value;
   else if (name == "cmp_tail") cmp_tail = value;
@@ -100,7 +106,11 @@ endtask
 // every name that the module uses must be set; the comparator alone needs only its own
 task automatic check_params(input string where, input bit whole);
   bit missing;
+  // parameter files from before the latch state run the latch phase on the track values
+  if (cmp_latch_gm == Unset) cmp_latch_gm = cmp_gm;
+  if (cmp_latch_cp == Unset) cmp_latch_cp = cmp_cp;
   missing = cmp_gm <= 0 || cmp_cp <= 0 || cmp_tau_plus <= 0 || cmp_tau_minus <= 0 || cmp_tail <= 0 || cmp_handoff <= 0
+    || cmp_latch_gm <= 0 || cmp_latch_cp <= 0
     || cmp_sat <= 0 || cmp_latch_delay < 0 || cmp_latch_delay >= cmp_handoff
     || cmp_tau_release <= 0 || cmp_up_headroom <= 0 || cmp_up_current <= 0 || cmp_up_conductance <= 0
     || cmp_down_peak <= 0

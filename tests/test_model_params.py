@@ -272,3 +272,53 @@ def test_hit_charge_between_known_answer():
     assert params.hit_charge_between(200e-12, 400e-12) == pytest.approx(
         0.1e-12 / 190e-12 * 200e-12 * (math.exp(-1) - math.exp(-2)), rel=1e-6)
     assert params.hit_charge_between(400e-12, 200e-12) < 0
+
+
+def latch_case(name):
+    with open(os.path.join(CASES, f"model_{name}.log")) as handle:
+        return read_figures(handle.read(), ("node_offset", "track_g", "node_c", "gain"))
+
+
+def test_latch_state_known_answer():
+    gm, cp = params.latch_state(latch_case("latch_ac"), 1.08)
+    assert gm == pytest.approx(0.7709e-3, rel=1e-3)
+    assert cp == pytest.approx(53.85e-15, rel=1e-3)
+
+
+def test_latch_state_that_does_not_regenerate_fails():
+    run = latch_case("latch_ac")
+    # the track state's signs, a lost gain sign and a point fallen to one side
+    for change in ({"track_g": 0.484e-3, "gain": -1.72}, {"gain": -2.48}, {"node_offset": 0.2}, {"node_c": -5e-14}):
+        with pytest.raises(SearchError):
+            params.latch_state(dict(run, **change), 1.08)
+    with pytest.raises(SearchError):
+        params.latch_state({name: value for name, value in run.items() if name != "track_g"}, 1.08)
+
+
+def test_garbled_latch_state_run_fails():
+    with pytest.raises(SearchError):
+        latch_case("latch_ac_garbled")
+
+
+def test_crossing_in_the_latch_phase_uses_the_latch_rate():
+    rate, latch_rate, level = 2.0e7, 1.6e7, 5e-3
+    start = rate * TAU_PLUS
+    expected = TAU_MINUS * math.log((level + latch_rate * TAU_MINUS) / (start + latch_rate * TAU_MINUS))
+    found = params.crossing(rate, TAU_PLUS, TAU_MINUS, 0.0, 150e-12, level, latch_rate)
+    assert found == pytest.approx(expected, rel=1e-9)
+    # the track rate in its place crosses sooner
+    assert params.crossing(rate, TAU_PLUS, TAU_MINUS, 0.0, 150e-12, level) < found - 5e-12
+
+
+def test_release_with_the_latch_rate_known_answer():
+    delay, tau_release, gm_per_c, latch_gm_per_c = 230e-12, 190e-12, 2.4e10, 1.9e10
+    small = (0.9e-3, 5e-3, params.crossing(gm_per_c * 0.9e-3, TAU_PLUS, TAU_MINUS, delay, tau_release, 5e-3,
+                                           latch_gm_per_c * 0.9e-3))
+    large = (17.6e-3, 50e-3, params.crossing(gm_per_c * 17.6e-3, TAU_PLUS, TAU_MINUS, delay, tau_release, 50e-3,
+                                             latch_gm_per_c * 17.6e-3))
+    found = params.release(gm_per_c, TAU_PLUS, TAU_MINUS, small, large, latch_gm_per_c)
+    assert found[0] == pytest.approx(delay, rel=1e-3)
+    assert found[1] == pytest.approx(tau_release, rel=1e-3)
+    # half or twice the latch rate moves the delay by more than the tolerance
+    for wrong in (latch_gm_per_c / 2, 2 * latch_gm_per_c):
+        assert abs(params.release(gm_per_c, TAU_PLUS, TAU_MINUS, small, large, wrong)[0] - delay) > 5e-12

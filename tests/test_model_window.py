@@ -288,6 +288,8 @@ def stepped_sides(p, vin, charge, start, node, polarity, step=0.05e-12):
     """v(sp) - v(sn) at the hand-off, by explicit Euler with each node on its own before the latch."""
     gm, cp, tp, tr, td = (p[name] for name in ("cmp_gm", "cmp_cp", "cmp_tau_plus", "cmp_tau_release",
                                                 "cmp_latch_delay"))
+    latch_gm, latch_cp = p.get("cmp_latch_gm", gm), p.get("cmp_latch_cp", cp)
+    tail, tau_minus, sat = p["cmp_tail"], p["cmp_tau_minus"], p["cmp_sat"]
     headroom, recovery, conductance, down = (p[name] for name in LIMITS)
     peak = charge / (FALL - RISE)
     sides = {"sp": -gm * vin / 2 * tp / cp, "sn": gm * vin / 2 * tp / cp}
@@ -313,7 +315,9 @@ def stepped_sides(p, vin, charge, start, node, polarity, step=0.05e-12):
         if node_value is None:
             node_value = sides["sp"] - sides["sn"]
         toward = sign if node == "sp" else -sign
-        node_value += step * (-gm * vin + toward * hit + cp / p["cmp_tau_minus"] * node_value) / cp
+        regeneration = tail * math.tanh(node_value * latch_cp / (tau_minus * tail))
+        node_value += step * (-latch_gm * vin + toward * hit + regeneration) / latch_cp
+        node_value = max(-sat, min(sat, node_value))
     return node_value
 
 
@@ -386,3 +390,63 @@ def test_node_limit_out_of_range_fails(tmp_path, name):
     for value in (0.0, -1.0):
         with pytest.raises(SearchError):
             model_window(dict(limited_params(), **{name: value}), "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+
+
+# the latch state measured at ss_hot, on the limited comparator
+LATCH_STATE = {"cmp_latch_gm": 0.77e-3, "cmp_latch_cp": 46e-15}
+
+
+def test_latch_state_known_answer(tmp_path):
+    p = dict(limited_params(), **LATCH_STATE)
+    expected = stepped_window(p, 17.6e-3, 0.1e-12, "sn", "down")
+    found = model_window(p, "sn", "down", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+    assert found[0] == pytest.approx(expected[0], abs=6e-12)
+    assert found[1] == pytest.approx(expected[1], abs=6e-12)
+
+    # the track values in their place, or either figure doubled, move an edge by more than the tolerance
+    for wrong in ({}, {"cmp_latch_gm": 1.54e-3}, {"cmp_latch_cp": 92e-15}):
+        other = model_window(dict(p, **wrong) if wrong else limited_params(), "sn", "down", 1, 0.1e-12, 17.6e-3,
+                             str(tmp_path))
+        assert max(abs(found[0] - other[0]), abs(found[1] - other[1])) > 12e-12
+
+
+@pytest.mark.parametrize("name", list(LATCH_STATE))
+def test_latch_state_missing_or_out_of_range(tmp_path, name):
+    # a file from before the latch state runs the latch phase on the track values
+    p = dict(limited_params(), **LATCH_STATE)
+    del p[name]
+    track = {"cmp_latch_gm": p["cmp_gm"], "cmp_latch_cp": p["cmp_cp"]}[name]
+    assert model_window(p, "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path)) == pytest.approx(
+        model_window(dict(p, **{name: track}), "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path)), abs=1e-12)
+    for value in (0.0, -1.0):
+        with pytest.raises(SearchError):
+            model_window(dict(p, **{name: value}), "sp", "up", 1, 0.1e-12, 17.6e-3, str(tmp_path))
+
+
+# figures measured at ss_hot before the latch state; the down hit of 0.01 pC at 20.6 mV opens a
+# window of about 75 ps after the edge, between every one of the search's first candidates
+NARROW = {"cmp_gm": 0.8341e-3, "cmp_cp": 48.35e-15, "cmp_tau_plus": 99.81e-12, "cmp_tau_minus": 187.9e-12,
+          "cmp_latch_delay": 250.6e-12, "cmp_tau_release": 207.9e-12, "cmp_tail": 36.79e-6, "cmp_handoff": 639.2e-12,
+          "cmp_sat": 0.5517, "cmp_edge_delay": 258.5e-12, "cmp_up_headroom": 0.5172, "cmp_up_current": 56.23e-6,
+          "cmp_up_conductance": 0.679e-3, "cmp_down_peak": 0.3468}
+
+
+def scanned_window(p, vin, charge, node, polarity, low, high, step=0.1e-12):
+    flips = lambda t: stepped_sides(p, vin, charge, t, node, polarity, step) > 0
+    inside = [t for t in (low + k * 10e-12 for k in range(int(round((high - low) / 10e-12)) + 1)) if flips(t)]
+    edges = []
+    for inner, outer in ((inside[0], inside[0] - 10e-12), (inside[-1], inside[-1] + 10e-12)):
+        while abs(inner - outer) > 1e-12:
+            middle = (inner + outer) / 2
+            inner, outer = (middle, outer) if flips(middle) else (inner, middle)
+        edges.append((inner + outer) / 2)
+    return tuple(edges)
+
+
+def test_narrow_window_between_the_candidates_is_found(tmp_path):
+    expected = scanned_window(NARROW, 20.6e-3, 0.01e-12, "sn", "down", -0.1e-9, 0.3e-9)
+    assert 0.0 < expected[0] < expected[1] < NARROW["cmp_handoff"] / 2
+    assert expected[1] - expected[0] < 100e-12
+    found = model_window(NARROW, "sn", "down", 1, 0.01e-12, 20.6e-3, str(tmp_path))
+    assert found[0] == pytest.approx(expected[0], abs=6e-12)
+    assert found[1] == pytest.approx(expected[1], abs=6e-12)
