@@ -17,13 +17,14 @@ XM2 sn inn tail vss sg13_lv_nmos w=24u l=0.5u ng=8
 * switched diode load, near three times the cross pair for a track conductance near 0.5 mS.
 * the switch is wide because any drop across it hands the track current to the cross pair
 XMs vsw phi1b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
-XMd1 sp sp vsw vdd sg13_lv_pmos w=14u l=0.13u ng=2
-XMd2 sn sn vsw vdd sg13_lv_pmos w=14u l=0.13u ng=2
+XMd1 sp sp vsw vdd sg13_lv_pmos w=15u l=0.13u ng=2
+XMd2 sn sn vsw vdd sg13_lv_pmos w=15u l=0.13u ng=2
 
-* cross-coupled load, wide enough to carry the whole tail with the input pair saturated;
-* two fingers on one drain keep the storage nodes light
-XMx1 sp sn vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-XMx2 sn sp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+* cross-coupled load, wide enough to carry the whole tail with the input pair saturated.
+* l=0.16u halves the share of the kit's length spread at the cost of about 10 ps of tau+,
+* and two fingers on one drain keep the storage nodes light
+XMx1 sp sn vdd vdd sg13_lv_pmos w=6u l=0.16u ng=2
+XMx2 sn sp vdd vdd sg13_lv_pmos w=6u l=0.16u ng=2
 
 * second latch: pmos inputs suit the preamp's low common mode, and the series
 * inputs leave a decided latch alone whatever the preamp does afterwards.
