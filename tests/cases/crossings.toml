@@ -45,6 +45,23 @@ cap = "wcs"
 hbt = "wcs"
 params = {vref = 0.9}
 
+[[corner]]
+name = "ff_hot_high"
+process = "ff"
+vdd = 1.32
+temp = 105
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+params = {vref = 0.9}
+
+[[corner]]
+name = "tt_hot"
+process = "tt"
+vdd = 1.2
+temp = 105
+params = {vref = 0.9}
+
 [library]
 cells = ["bias", "sample_switch", "cdac", "dac_switch", "phase_gen", "comparator_core"]
 schematic = "ip/{cell}.spice"
@@ -101,3 +118,13 @@ max = 2
 name = "dc_codes_cm"
 deck = "tests/cases/dc_codes_cm.sp"
 post = "python3 benches/measure.py codes 9 9"
+
+# offset sigma at each crossing, run with --samples 30
+[[spec]]
+name = "offset_sigma"
+figure = "comparator_offset.offset_mv"
+cell = "comparator_core"
+samples = 30
+statistic = "sigma"
+max = 4
+unit = "mV"
