@@ -247,3 +247,33 @@ With every locked row met, a review of the built design against the specificatio
      - minor
      - The project's documents made neither claim. Both items stood in ``signoff/pending`` until their rows ran.
      - The rows of G1 and G3.
+
+Review of the repairs
+---------------------
+
+The landing that repaired G1 to G3 was read as netlists and records, its whole CI was rerun on a clean clone, and cases that no project bench used were run on the extracted core and the schematics. The repairs held, and three findings followed. Only H1 is against a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At ff, 1.08 V, 105 C with bcs passives, fast mode, the offset sigma of the 30 seeded samples was 4.64 mV on the schematic and 4.35 mV on the extracted core, against the 4 mV limit. CI ran the offset only at tt and ss_cold.
+     - serious
+     - The kit's 2 nm length spread on the 0.13 um loads, referred to the input through a pair at a gm/Id of 8.3 V^-1, set most of the spread (runs in the failure notes). The input pair is now 24u/0.5u in shared-drain doublets (gm/Id 12.2 V^-1 there), the cross-coupled load 5u in two fingers and the diode load 14u. The schematic gives 3.29 mV over 90 samples at that crossing, and the critical time, decision time and tau budgets hold on the extracted core.
+     - The project row offset_sigma_hot_fast (extracted core, 30 samples, both modes, at that crossing), offset_sigma and offset_sigma_ss_cold, and the offsets of every corner and crossing in ``doc/crossings.md``.
+   * - H2
+     - ``signoff/pending`` was empty while the redundant-latch variant, later work of the specification, was not built, so the printed list of open work was short.
+     - minor
+     - The row redundant_latch_variant stands in ``signoff/pending`` until the variant's comparison row lands.
+     - ``signoff/pending``, printed by CI.
+   * - H3
+     - At ss_cold, fast mode, 0.07 pC at 8.8 mV, the model's window was 1.159 ns against the extracted core's 1.422 ns, 18.5% short on the unsafe side, because the core's window for hits on p+ drains opens sooner and the model was symmetric.
+     - minor
+     - No fix was needed against the 30% rows, but the wider input pair of H1 shrank the model's window more than the core's up-hit window and took the model's error at ss_cold to 27.9%. The model now steps sp and sn apart before the latch, with the recovery current and supply clamp of a node pushed up and the peak of a node pushed down measured per corner.
+     - The rows model_agreement, model_window_agreement and model_window_agreement_slow, and the model's tests of both polarities.

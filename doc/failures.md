@@ -66,6 +66,8 @@ Each note gives what failed in simulation or in the layout checks, its cause and
 
 **Comparator current over budget.** A 5:1 mirror on the 19.8 uA reference, with the latch switching, gave 120.7 uA at tt. The mirror is now 4.9:1 (118.8 uA).
 
+**Offset sigma over the limit at 105 C.** At ff, 1.08 V, 105 C with bcs passives, the 30 seeded samples of comparator_offset in fast mode gave 4.64 mV on the schematic against the 4 mV limit, while CI ran the row only at tt and ss_cold. Runs at that crossing on the schematic named the loads. With mismatch left on in one group of devices at a time (`mm_ok=0` on the rest, 30 samples each), the cross-coupled load alone gave 5.25 mV, the input pair 2.46 mV, the diode load 1.68 mV and the second latch 1.05 mV. With every mismatch off, 2 nm more channel length on one device moved the offset by 2.15 mV for XMx1, 1.25 mV for XMd1, 0.47 mV for XMip and 0.21 mV for XM1. The kit draws its 2 nm length spread once per device whatever its width, which is 1.5% of the current of a 0.13 um load, and the input pair then ran at a gm/Id of only 8.3 V^-1 (0.65 mS at 78 uA), so every load's current error reached the input several times over. The fix raises the pair's gm rather than the loads' area, because longer loads cost critical time. The pair is now 24u/0.5u (gm/Id 12.2 V^-1 there), which divides every load term by 1.5, and it is drawn as shared-drain doublets, so its drain area on sp and sn is that of the old pair. The cross-coupled load is 5u in two fingers on one drain and the diode load 14u, which keep the track conductance and the regeneration near their old values. The same length shifts now move the offset by 1.43, 0.84, 0.27 and 0.08 mV, and 90 samples at the crossing give 3.29 mV on the schematic (4.75 mV before). Attempts that were not kept, each with 30 samples at the crossing and the critical time at ss_hot on the schematic: the old pair with a longer cross-coupled load (6u/0.16u, 7u/0.2u) gave 3.67 and 3.70 mV with 1.48 and 1.56 ns. The new pair with a 4u cross-coupled load gave 3.32 mV and 1.18 ns, but the storage nodes fell to 0.44 V in regeneration, where the wide pair leaves saturation, and tau- read 317 ps. A 6u/0.16u cross-coupled load with the new pair gave 2.78 mV with 90 samples, but tau+ of 109 ps and tau- of 199 ps at ss_hot, outside the budgets once extracted.
+
 ## comparator_core layout
 
 **Via pads under minimum area.** Square 0.29 um pads failed M1.d to M4.d. They are now 0.29 um by 0.5 um.
@@ -86,6 +88,8 @@ Each note gives what failed in simulation or in the layout checks, its cause and
 
 **Metal4 pad against a track.** Dropping the latch channel's margin put a Metal4 via pad against the lp track, a DRC failure and an LVS short. The margin was restored.
 
+**Input pair drains doubled the storage-node capacitance budget.** The first draw of the 24u pair put each 4u finger on its own drain in the common-centroid row, 8.2 pm2 of n+ on each storage node against the 4.6 pm2 of the schematic, and the 19 um row stretched the sp and sn tracks to 9.9 fF. Extracted at ss_hot, tau+ read 113 ps and tau- 219 ps against budgets of 100 and 200 ps. The pair is now eight 3u fingers in four two-finger groups a side (A B B A B A A B), each group on one drain and every source strip shared, so the drains are 4.6 pm2, the row is 14.4 um and the tracks 7.9 fF. tau+ and tau- at ss_hot are now 99.8 and 190 ps.
+
 ## whole converter
 
 **Whole-converter runs still too slow.** With reltol 1e-4, dc_codes (nine conversions) took 11.9 minutes at tt, because each strobe and each DAC step costs 200 to 280 time points of 5 to 10 ps. The whole-converter decks now set reltol 1e-3, which halves the time points. At tt the nine codes of dc_codes were the same in both runs, and dc_codes takes 6 to 7.5 minutes of CPU at each corner.
@@ -103,6 +107,8 @@ Each note gives what failed in simulation or in the layout checks, its cause and
 **Model's upset window short after regeneration.** At ss_cold, fast mode, 0.05 pC at 17.6 mV, the model's upset window ended 0.26 ns after the phi1 edge and the extracted core's 0.61 ns after it, so the model's window was 29.5% short, on the unsafe side (24% at 35.2 mV). The model regenerated its storage node with the whole tail current and without bound, so no late hit could reverse it. On the transistors the rails clip sp and sn, a hit reverses them for a few hundred picoseconds, and the second latch, still resolving until the hand-off, follows. The model now clips its node at the settled swing of sp against sn (cmp_sat, 0.70 V at ss_cold), and its regeneration current is the storage capacitance times the nodes' slew while they part (49 uA at ss_cold against the 120 uA tail, because the input pair still takes part of the tail). Both come from the decision runs of `model/params.py` at each corner. In runs of the model alone at that point (critical_time's model_window with the ss_cold parameter files before and after the change, 2026-12-25), the slew current moves the late edge from +0.264 to +0.389 ns and the clip leaves it there, while at 0.1 pC the clip alone moves it from +0.427 to +0.505 ns. The model_window bench now compares the widths of the two windows over 0.01 to 0.1 pC and three inputs at every corner.
 
 **Model's upset window early and missing at small charges.** With the clip and the slew current in place, the model_window run at ff_cold, fast mode (mw_ff_cold_f1, 2026-12-25, extracted core) found a core window of -0.057 to +0.132 ns after the phi1 edge at 0.01 pC and 20.6 mV, and none in the model, so the row read 100%. At every corner both edges of the model's windows lay 0.1 to 0.2 ns before the core's. The model regenerated from the phi1 edge, while the core's nodes take about 200 ps longer to start growing: in the decision run at 0.9 mV (model_params bench, ff_cold) they reach 5 mV 234 ps after the edge, where the model reached it after 63 ps. Three changes were compared with the recorded core windows of all four corners, by runs of the model alone. A delay during which the node keeps tracking at tau+ gave a worst error of 28.7% (ss_cold). A delay during which the node integrates without loss gave 38% (0.01 pC at 20.6 mV, ss_cold), because it reaches 50 mV at 17.6 mV far sooner than the core (55 ps against 157 ps at ff_cold). The change kept is a release phase, in which the node relaxes with its own time constant before it regenerates. Its delay and time constant are fitted to both crossings of the decision runs (202 to 311 ps and 132 to 260 ps over the corners). The model_window runs of 2026-12-25 with it (mw2_*) gave worst errors of 15.2% (tt), 16.9% (ss_hot), 25.4% (ss_cold), 13.2% (ff_cold) and 25.5% (ss_cold, slow mode). The remaining error is at 0.05 and 0.1 pC, where the core's window on sp is wider than its window on sn and the model follows the sn window.
+
+**Model's window short for hits that pull a node up.** After the input pair was widened, the model's error at ss_cold on the schematic rose from 18.5% to 23.6% (set_window) and from 24.3% to 27.9% (model_window), near the 30% rows. The model followed the core's windows for down hits within about 5%, but the core's window for up hits opened about 0.2 ns sooner. A run at ss_cold showed why. An up hit 0.6 ns before the phi1 edge lifted sp from 0.47 V to 1.32 V, above the supply, the PMOS loads turned off, and sp came back only at the input device's current (about 0.85 V/ns), so sp - sn was still +0.36 V at the edge. A down hit on sn at the same time pulled sn only to 0.30 V, because the diode load pulls it back hard. The model now steps sp and sn apart before the latch starts. A node pushed up is restored at no more than cmp_up_current and held past the supply by cmp_up_conductance, and a node pushed down stays within cmp_down_peak. The four are measured per corner by `model/params.py` from an up hit on sp and a down hit on sn. The errors at ss_cold on the schematic fell to 3.3% (set_window) and 14.1% (model_window).
 
 **model_window too slow for a CI run.** The first version of the bench took 433 s of CPU for one charge at one corner, and the version with guided searches took 550 s for ss_cold in both modes (185 core simulations each, mw_ss_cold_base). Each core simulation spent 0.5 s of its 1.3 s reading and expanding the netlist. The bench now keeps one ngspice session per input and alters the hit source between transients, finds core edges to 20 ps on windows of 0.8 ns or more, and lets the slow mode's bias settle with steps of up to 4 ns. At ss_cold, 0.05 pC and 5.2 mV, the session and the longer step left both edges of the sp window unchanged to 2.5 ps in either mode. A corner and mode now takes 120 to 175 s of CPU.
 
