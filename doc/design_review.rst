@@ -265,7 +265,7 @@ The landing that repaired G1 to G3 was read as netlists and records, its whole C
    * - H1
      - At ff, 1.08 V, 105 C with bcs passives, fast mode, the offset sigma of the 30 seeded samples was 4.64 mV on the schematic and 4.35 mV on the extracted core, against the 4 mV limit. CI ran the offset only at tt and ss_cold.
      - serious
-     - The kit's 2 nm length spread on the 0.13 um loads, referred to the input through a pair at a gm/Id of 8.3 V^-1, set most of the spread (runs in the failure notes). The input pair is now 24u/0.5u in shared-drain doublets (gm/Id 12.2 V^-1 there), the cross-coupled load 5u in two fingers and the diode load 14u. The schematic gives 3.29 mV over 90 samples at that crossing, and the critical time, decision time and tau budgets hold on the extracted core.
+     - The kit's 2 nm length spread on the 0.13 um loads, referred to the input through a pair at a gm/Id of 8.3 V^-1, set most of the spread (runs in the failure notes). The input pair is now 24u/0.5u in shared-drain doublets (gm/Id 12.2 V^-1 there), the cross-coupled load 6u/0.16u in two fingers and the diode load 15u. The extracted core gives 2.52 mV over 90 samples at that crossing. The critical time and decision time hold at every corner, while tau+ and tau- at ss_hot (110 and 208 ps) exceed their budgets of 100 and 200 ps.
      - The project row offset_sigma_hot_fast (extracted core, 30 samples, both modes, at that crossing), offset_sigma and offset_sigma_ss_cold, and the offsets of every corner and crossing in ``doc/crossings.md``.
    * - H2
      - ``signoff/pending`` was empty while the redundant-latch variant, later work of the specification, was not built, so the printed list of open work was short.

@@ -66,7 +66,7 @@ Each note gives what failed in simulation or in the layout checks, its cause and
 
 **Comparator current over budget.** A 5:1 mirror on the 19.8 uA reference, with the latch switching, gave 120.7 uA at tt. The mirror is now 4.9:1 (118.8 uA).
 
-**Offset sigma over the limit at 105 C.** At ff, 1.08 V, 105 C with bcs passives, the 30 seeded samples of comparator_offset in fast mode gave 4.64 mV on the schematic against the 4 mV limit, while CI ran the row only at tt and ss_cold. Runs at that crossing on the schematic named the loads. With mismatch left on in one group of devices at a time (`mm_ok=0` on the rest, 30 samples each), the cross-coupled load alone gave 5.25 mV, the input pair 2.46 mV, the diode load 1.68 mV and the second latch 1.05 mV. With every mismatch off, 2 nm more channel length on one device moved the offset by 2.15 mV for XMx1, 1.25 mV for XMd1, 0.47 mV for XMip and 0.21 mV for XM1. The kit draws its 2 nm length spread once per device whatever its width, which is 1.5% of the current of a 0.13 um load, and the input pair then ran at a gm/Id of only 8.3 V^-1 (0.65 mS at 78 uA), so every load's current error reached the input several times over. The fix raises the pair's gm rather than the loads' area, because longer loads cost critical time. The pair is now 24u/0.5u (gm/Id 12.2 V^-1 there), which divides every load term by 1.5, and it is drawn as shared-drain doublets, so its drain area on sp and sn is that of the old pair. The cross-coupled load is 5u in two fingers on one drain and the diode load 14u, which keep the track conductance and the regeneration near their old values. The same length shifts now move the offset by 1.43, 0.84, 0.27 and 0.08 mV, and 90 samples at the crossing give 3.29 mV on the schematic (4.75 mV before). Attempts that were not kept, each with 30 samples at the crossing and the critical time at ss_hot on the schematic: the old pair with a longer cross-coupled load (6u/0.16u, 7u/0.2u) gave 3.67 and 3.70 mV with 1.48 and 1.56 ns. The new pair with a 4u cross-coupled load gave 3.32 mV and 1.18 ns, but the storage nodes fell to 0.44 V in regeneration, where the wide pair leaves saturation, and tau- read 317 ps. A 6u/0.16u cross-coupled load with the new pair gave 2.78 mV with 90 samples, but tau+ of 109 ps and tau- of 199 ps at ss_hot, outside the budgets once extracted.
+**Offset sigma over the limit at 105 C.** At ff, 1.08 V, 105 C with bcs passives, the 30 seeded samples of comparator_offset in fast mode gave 4.64 mV on the schematic against the 4 mV limit, while CI ran the row only at tt and ss_cold. Runs at that crossing on the schematic named the loads. With mismatch left on in one group of devices at a time (`mm_ok=0` on the rest, 30 samples each), the cross-coupled load alone gave 5.25 mV, the input pair 2.46 mV, the diode load 1.68 mV and the second latch 1.05 mV. With every mismatch off, 2 nm more channel length on one device moved the offset by 2.15 mV for XMx1, 1.25 mV for XMd1, 0.47 mV for XMip and 0.21 mV for XM1. The kit draws its 2 nm length spread once per device whatever its width, which is 1.5% of the current of a 0.13 um load, and the input pair then ran at a gm/Id of only 8.3 V^-1 (0.65 mS at 78 uA), so every load's current error reached the input several times over. The fix raises the pair's gm and lengthens the cross-coupled load. The pair is now 24u/0.5u (gm/Id 12.2 V^-1 there), which divides every load term by 1.5, and it is drawn as shared-drain doublets, so its drain area on sp and sn is that of the old pair. The cross-coupled load is 6u/0.16u in two fingers on one drain and the diode load 15u. With every mismatch off, 2 nm more length now moves the offset by 0.66 mV for XMx1 and 0.88 mV for XMd1. On the extracted core at the crossing, 90 samples give 2.52 mV and the 30 samples of the row 2.08 mV. The cost is tau+ of 110 ps and tau- of 208 ps at ss_hot, over the budgets of 100 and 200 ps, while the critical time stays at 1.45 ns. Attempts that were not kept: the old pair with a longer cross-coupled load (6u/0.16u, 7u/0.2u) gave 3.67 and 3.70 mV with critical times of 1.48 and 1.56 ns at ss_hot (schematic, 30 samples). The new pair with a 4u cross-coupled load gave 3.32 mV and 1.18 ns, but the storage nodes fell to 0.44 V in regeneration, where the wide pair leaves saturation, and tau- read 317 ps. The new pair with a 5u/0.13u cross-coupled load and a 14u diode load kept tau+ and tau- inside their budgets (99.8 and 190 ps at ss_hot, extracted) and gave 3.29 mV over 90 samples on the schematic and 3.33 mV on the extracted core, but 4.13 mV on the 30 samples of the row, so it had no margin. A 5.5u/0.15u load gave 3.05 mV over 90 extracted samples.
 
 ## comparator_core layout
 
@@ -88,7 +88,7 @@ Each note gives what failed in simulation or in the layout checks, its cause and
 
 **Metal4 pad against a track.** Dropping the latch channel's margin put a Metal4 via pad against the lp track, a DRC failure and an LVS short. The margin was restored.
 
-**Input pair drains doubled the storage-node capacitance budget.** The first draw of the 24u pair put each 4u finger on its own drain in the common-centroid row, 8.2 pm2 of n+ on each storage node against the 4.6 pm2 of the schematic, and the 19 um row stretched the sp and sn tracks to 9.9 fF. Extracted at ss_hot, tau+ read 113 ps and tau- 219 ps against budgets of 100 and 200 ps. The pair is now eight 3u fingers in four two-finger groups a side (A B B A B A A B), each group on one drain and every source strip shared, so the drains are 4.6 pm2, the row is 14.4 um and the tracks 7.9 fF. tau+ and tau- at ss_hot are now 99.8 and 190 ps.
+**Input pair drains doubled the storage-node capacitance budget.** The first draw of the 24u pair put each 4u finger on its own drain in the common-centroid row, 8.2 pm2 of n+ on each storage node against the 4.6 pm2 of the schematic, and the 19 um row stretched the sp and sn tracks to 9.9 fF. Extracted at ss_hot, tau+ read 113 ps and tau- 219 ps against budgets of 100 and 200 ps. The pair is now eight 3u fingers in four two-finger groups a side (A B B A B A A B), each group on one drain and every source strip shared, so the drains are 4.6 pm2, the row is 14.4 um and the tracks 7.9 fF. With the 5u/0.13u cross-coupled load of that draw, tau+ and tau- at ss_hot came to 99.8 and 190 ps.
 
 ## whole converter
 
