@@ -45,9 +45,14 @@ def analytic_window(p, vin, charge):
     inside = [t for t in times if flips(t)]
     if not inside:
         return None
+    return bisected_edges(flips, inside, 1e-12, 1e-13)
+
+
+def bisected_edges(flips, inside, step, tolerance):
+    """Both edges of the scanned hit times that flip, each bisected outward from the scan."""
     edges = []
-    for inner, outer in ((inside[0], inside[0] - 1e-12), (inside[-1], inside[-1] + 1e-12)):
-        while abs(inner - outer) > 1e-13:
+    for inner, outer in ((inside[0], inside[0] - step), (inside[-1], inside[-1] + step)):
+        while abs(inner - outer) > tolerance:
             middle = (inner + outer) / 2
             inner, outer = (middle, outer) if flips(middle) else (inner, middle)
         edges.append((inner + outer) / 2)
@@ -434,13 +439,7 @@ NARROW = {"cmp_gm": 0.8341e-3, "cmp_cp": 48.35e-15, "cmp_tau_plus": 99.81e-12, "
 def scanned_window(p, vin, charge, node, polarity, low, high, step=0.1e-12):
     flips = lambda t: stepped_sides(p, vin, charge, t, node, polarity, step) > 0
     inside = [t for t in (low + k * 10e-12 for k in range(int(round((high - low) / 10e-12)) + 1)) if flips(t)]
-    edges = []
-    for inner, outer in ((inside[0], inside[0] - 10e-12), (inside[-1], inside[-1] + 10e-12)):
-        while abs(inner - outer) > 1e-12:
-            middle = (inner + outer) / 2
-            inner, outer = (middle, outer) if flips(middle) else (inner, middle)
-        edges.append((inner + outer) / 2)
-    return tuple(edges)
+    return bisected_edges(flips, inside, 10e-12, 1e-12)
 
 
 def test_narrow_window_between_the_candidates_is_found(tmp_path):

@@ -18,23 +18,26 @@ The analog blocks are hand-written ngspice subcircuits on the kit's devices, and
 
 ## Results
 
-The figures below come from the whole sign-off run that `make test` made on 2026-12-25 (`signoff run` on `signoff/skolatchsar.toml` and on `signoff/comparator_core.toml`, both SIGNOFF PASS). The comparator core is drawn, and every bench that uses it simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. Worst is the worst value over the corners tt, ss_hot, ss_cold and ff_cold and both modes, where the row runs there.
+The figures below come from the clean-clone `.ci/run` of 2026-12-25 (`make test`, `signoff run` on `signoff/skolatchsar.toml` and on `signoff/comparator_core.toml`). `comparator_core` gives SIGNOFF PASS. `skolatchsar` gives SIGNOFF OPEN, because the project row model_window_agreement misses at ss_hot and stands in `signoff/pending`, together with the redundant-latch variant, which is not built yet. The comparator core is drawn, and every bench that uses it simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. Worst is the worst value over the corners tt, ss_hot, ss_cold and ff_cold and both modes, where the row runs there.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | conversion_typical: codes of whole conversions | at most 2 LSB | 0 LSB | tt, both modes | schematic, extracted core |
 | dc_codes: nine DC inputs across the range | at most 2 LSB | 0 LSB | every corner | schematic, extracted core |
-| decision_time: 0.9 mV after a full-scale opposite decision | at most 8 ns | 1.48 ns | ss_hot | extracted core |
-| offset_sigma: 30 mismatch samples | at most 4 mV | 3.14 mV | tt, slow mode | extracted core |
-| critical_time: 0.1 pC at 17.6 mV | at most 2 ns | 1.40 ns | ss_hot, both modes | extracted core |
-| model_agreement: model critical time against the extracted core | at most 30% | 20.3% | ss_cold, fast mode | model, extracted core |
-| model_window_agreement, model_window_agreement_slow: model upset window against the extracted core, 0.01 to 0.1 pC at three inputs (project rows) | at most 30% | 25.4%, 25.5% | ss_cold, fast and slow mode | model, extracted core |
+| decision_time: 0.9 mV after a full-scale opposite decision | at most 8 ns | 1.53 ns | ss_hot | extracted core |
+| offset_sigma: 30 mismatch samples | at most 4 mV | 1.75 mV | tt, both modes | extracted core |
+| offset_sigma_ss_cold (project row) | at most 4 mV | 1.92 mV | ss_cold, both modes | extracted core |
+| offset_sigma_hot_fast (project row) | at most 4 mV | 2.09 mV | ff, 105 C, 1.08 V, both modes | extracted core |
+| critical_time: 0.1 pC at 17.6 mV | at most 2 ns | 1.45 ns | ss_hot, both modes | extracted core |
+| model_agreement: model critical time against the extracted core | at most 30% | 3.0% | ss_cold, fast mode | model, extracted core |
+| model_window_agreement: model upset window against the extracted core, 0.01 to 0.1 pC at three inputs (project row, pending) | at most 30% | 60.3% (16.7% at ss_cold) | ss_hot, fast mode | model, extracted core |
+| model_window_agreement_slow (project row) | at most 30% | 16.8% | ss_cold, slow mode | model, extracted core |
 | bias_startup: within 2% after supply ramp or pd release | at most 1 us | 0.588 us | ss_hot, slow mode | schematic, extracted core as load |
 | wakeup: first correct code after pd release | at most 2 us | 1.415 us | ss_cold, both modes | schematic, extracted core |
-| supply_current: vdd plus vref, analog part | at most 300 uA | 204.7 uA | tt, fast mode | schematic, extracted core |
+| supply_current: vdd plus vref, analog part | at most 300 uA | 208.2 uA | tt, fast mode | schematic, extracted core |
 | powerdown_current (stretch) | at most 1 uA | 0.083 uA | tt | schematic, extracted core |
-| sndr: near-Nyquist sine | at least 56 dB | 56.70 dB | tt, fast mode (57.02 dB slow) | model |
-| sndr_stretch (stretch, not met) | at least 59 dB | 56.70 dB | tt, fast mode | model |
+| sndr: near-Nyquist sine | at least 56 dB | 58.52 dB | tt, fast mode (58.86 dB slow) | model |
+| sndr_stretch (stretch, not met) | at least 59 dB | 58.52 dB | tt, fast mode | model |
 | logic_bench: self-checking bench around the model | 0 failures | 0 | Icarus | RTL, model |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | flow_setup_slack, flow_hold_slack: slow and fast Liberty, 5% derate | at least 0 ns | 6.18 ns, 0.13 ns | slow, fast | routed logic |
@@ -43,37 +46,29 @@ The figures below come from the whole sign-off run that `make test` made on 2026
 | sampling_settling, full-scale reversal (project row) | at most 312 ns | 168.6 ns | ss_hot | schematic |
 | dac_settling (project row) | at most 25 ns | 5.18 ns | ss_cold | schematic |
 | hot_fast_codes: 16 seeded DC inputs near the ends, the quarters and mid-scale (project row) | at most 1 LSB | 1 LSB | ff, 105 C, 1.08 V, fast mode | schematic, extracted core |
-| top_plate_headroom: vdd minus the highest floating top plate (project row) | at least 0 mV | 69.0 mV | ff, 105 C, 1.08 V | schematic, extracted core |
-| top_plate_droop: one held conversion, referred to the input (project row) | at most 0.25 LSB | 0.175 LSB | ff, 105 C, 1.08 V | schematic, extracted core |
-| offset_sigma_ss_cold: 30 mismatch samples (project row) | at most 4 mV | 2.54 mV | ss_cold, slow mode | extracted core |
+| top_plate_headroom (project row) | at least 0 mV | 70.2 mV | ff, 105 C, 1.08 V | schematic, extracted core |
+| top_plate_droop: one held conversion, referred to the input (project row) | at most 0.25 LSB | 0.151 LSB | ff, 105 C, 1.08 V | schematic, extracted core |
 | bias_loop_phase_margin: cold-branch loop, cmp_en low and high (project row) | at least 60 deg | 74.7 deg | ff_cold | schematic, extracted core as load |
-| bias_loop_phase_margin_hot_fast, bias_loop_phase_margin_cold_slow (project rows) | at least 60 deg | 71.5 deg, 80.6 deg | ff, 105 C, 1.08 V; ss, -40 C, 1.32 V | schematic, extracted core as load |
-| bias_beta_loop_gain: largest loop gain of the beta multiplier (project row) | at most 0.8 | 0.543 | ss_hot | schematic, extracted core as load |
-| bias_icmp_ringing, bias_icmp_ringing_hot_fast: passes of icmp beyond 2% after a step (project rows) | 0 | 0 | every corner, ff, 105 C, 1.08 V | schematic, extracted core as load |
-| core_decision: drawn core alone (comparator_core.toml) | at most 3 ns | 1.13 ns | ss_hot | extracted |
+| bias_loop_phase_margin_hot_fast, bias_loop_phase_margin_cold_slow (project rows) | at least 60 deg | 71.5 deg, 80.7 deg | ff, 105 C, 1.08 V; ss, -40 C, 1.32 V | schematic, extracted core as load |
+| bias_beta_loop_gain (project row) | at most 0.8 | 0.543 | ss_hot | schematic, extracted core as load |
+| bias_icmp_ringing, bias_icmp_ringing_hot_fast (project rows) | 0 | 0 | every corner, ff, 105 C, 1.08 V | schematic, extracted core as load |
+| core_decision: drawn core alone (comparator_core.toml) | at most 3 ns | 1.18 ns | ss_hot | extracted |
 | layout_lub, layout_wide_space: project rule script (comparator_core.toml) | 0 | 0 | | drawn core |
 
-The MSB DAC switches are four and five times wider than in the run of 2026-12-24, because the off bottom-plate sampling gates leak toward a moved input at the hot fast crossing and the switch resistance turned that current into 2 LSB of code error there (`doc/failures.md`). The project row hot_fast_codes (16 seeded codes near both ends, the quarters and mid-scale in four groups) reads 1, 1, 0 and 1 LSB, so it is met with no margin. The last LSB is the same leakage drawn through the 50 ohm reference source.
+The comparator's input pair is 24u/0.5u near weak inversion, drawn as shared-drain doublets, and its cross-coupled load is 6u/0.16u. At ff, 105 C and 1.08 V the kit's 2 nm length spread on the 0.13 um loads of the earlier core, referred to the input through a pair of gm/Id 8.3 V^-1, spread the offset to 4.64 mV (schematic, 30 samples). The wider pair divides every load term by 1.5 and the longer cross-coupled load halves its own length term, so 90 extracted samples at that crossing now give 2.52 mV (`doc/failures.md`). The cost is tau+ of 110 ps and tau- of 208 ps at ss_hot, over the plan's budgets of 100 and 200 ps, while the critical time stays at 1.45 ns. The model now steps sp and sn apart before the latch, because a hit that lifts a node above the supply recovers only at the input device's current, and it regenerates with the gm and capacitance of the latch state. At ss_hot, 0.01 pC and 20.6 mV lies near the core's upset threshold, and the model's window there is 0.06 ns against the core's 0.15 ns.
 
-The supply figure leaves out the logic, which runs as RTL and draws nothing in the simulation. The stock flow's power report gives the logic 31.2 uA at 16 MHz and tt (`flow` bench, same run), so the converter draws 235.9 uA in all at tt in fast mode. The SNDR stretch row is missed. The comparator's noise estimate is 0.70 mV referred to the input, twice the plan's 0.35 mV, because the attenuation capacitor that keeps the top plates inside the rails scales the signal at the comparator by 0.587, and 59 dB would need about 0.4 mV. The recorded upset sweep (`doc/upset_sweep.md`) keeps every node of the core within 1.37 ns. The tail reference icmp carries 1 pF inside the core, and no hit on it upsets the decision in either polarity. The comparator rows were also run on the core's schematic, which carries no wire loads now that the core is drawn (`signoff sim signoff/skolatchsar.toml set_window comparator_speed comparator_offset --schematic`, 2026-12-24, with the icmp capacitor):
-
-| Row | Extracted (make test) | Schematic (--schematic run) |
-|---|---|---|
-| decision_time, worst | 1.48 ns (ss_hot) | 1.44 ns (ss_hot) |
-| critical_time, worst | 1.40 ns (ss_hot) | 1.36 ns (ss_hot) |
-| offset_sigma, tt | 3.14 mV | 3.29 mV |
-| offset_sigma_ss_cold | 2.54 mV | 3.29 mV |
-
-A sigma from 30 samples has a standard error of about 13%. Adding the icmp capacitor changed no DC condition, yet it moved the schematic figure from 2.53 to 3.29 mV and the extracted one at ss_cold from 3.12 to 2.54 mV, so the gap between schematic and extracted offset is read as sampling spread and not as an effect of the wiring. The same `make test` run printed these comparator figures (comparator_speed, fast mode, extracted core):
+The same run printed these comparator figures (comparator_speed, fast mode, extracted core):
 
 | Corner | tau+ | tau- | Decision | Storage-node common mode | Core current | Reference icmp |
 |---|---|---|---|---|---|---|
-| tt | 64 ps | 111 ps | 0.99 ns | 0.692 V | 167.0 uA | 19.5 uA |
-| ss_hot | 78 ps | 185 ps | 1.48 ns | 0.556 V | 149.1 uA | 18.0 uA |
-| ss_cold | 62 ps | 123 ps | 1.38 ns | 0.481 V | 143.7 uA | 17.9 uA |
-| ff_cold | 53 ps | 87 ps | 0.77 ns | 0.834 V | 188.2 uA | 21.2 uA |
+| tt | 87 ps | 140 ps | 1.06 ns | 0.702 V | 170.8 uA | 19.5 uA |
+| ss_hot | 110 ps | 208 ps | 1.53 ns | 0.569 V | 153.2 uA | 18.0 uA |
+| ss_cold | 94 ps | 145 ps | 1.45 ns | 0.494 V | 146.2 uA | 17.9 uA |
+| ff_cold | 71 ps | 112 ps | 0.82 ns | 0.842 V | 192.2 uA | 21.2 uA |
 
-The comparator reference holds within 9% of tt at ss_cold, and bias_startup prints it against temperature at each process (17.9, 17.7 and 18.0 uA at -40, 27 and 105 C for ss; 19.3, 19.5 and 20.1 uA for tt; 21.2, 21.6 and 22.8 uA for ff). The drawn core measures 48.2 um by 84.7 um (4081 um2), of which the 1 pF capacitor on icmp below the bottom rail takes about a third, and its extracted wiring adds 6.2 fF to sp and sn, 4.1 fF to lp and ln, 3.4 fF to ap and an and 8.8 fF to qp and qn. Runs at the crossings of the specification's ranges are recorded in `doc/crossings.md`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value, the upset-window table and the model's figures.
+The supply figure leaves out the logic, which runs as RTL and draws nothing in the simulation. The stock flow's power report gives the logic 31.2 uA at 16 MHz and tt (`flow` bench, same run), so the converter draws 239.4 uA in all at tt in fast mode. The SNDR stretch row is missed by 0.5 dB. The comparator's noise estimate is 0.47 mV referred to the input, because the attenuation capacitor that keeps the top plates inside the rails scales the signal at the comparator by 0.587. The recorded upset sweep (`doc/upset_sweep.md`) was made on the core before the input pair was widened and has not been rerun on the present core. Its widest window was 1.37 ns. The tail reference icmp carries 1 pF inside the core, and no hit on it upset the decision in either polarity.
+
+The drawn core measures 47.2 um by 84.7 um (3992 um2), of which the 1 pF capacitor on icmp below the bottom rail takes about a sixth, and its extracted wiring adds 8.1 fF to sp and sn, 4.1 fF to lp and ln, 3.5 fF to ap and an and 8.9 fF to qp and qn. Runs at the crossings of the specification's ranges are recorded in `doc/crossings.md`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value, the upset-window table and the model's figures.
 
 ## Getting started
 
@@ -141,7 +136,7 @@ Fast mode runs one conversion every 16 clocks. Slow mode runs the same conversio
 
 The benches are plain ngspice decks in `benches/`, run by `signoff` at the corners of `signoff/skolatchsar.limits.toml` (tt, ss_hot, ss_cold, ff_cold). `signoff/skolatchsar.toml` lists the cells and benches and adds the project's own rows. The whole-converter benches (conversion, dc_codes, hot_codes, wakeup, supply, powerdown) write their waveforms to a table that `benches/measure.py` reads, and the three comparator benches share `benches/comparator_fixture.spice`, so that the schematic and the extracted core see the same bias, phases and loads, and the sampling and top_plates benches build both DAC sides from `benches/dac_side_fixture.spice`, wired as the top level. The top_plates bench holds the top plates through one conversion after the first trial at ff, 105 C and 1.08 V, the hot fast crossing. The hot_codes deck is written by `benches/hot_codes.py` from a fixed seed, and each of its four groups is one run, whose input jumps across the range after each sampling. Noise figures from ngspice are estimates from `.noise`, because its devices are silent in transient. Open items are listed in `signoff/pending`, which `make test` prints.
 
-The comparator core is drawn by `layout/comparator_core.py` with klayout.db and the kit's PCells (`make layout` writes `build/layout/comparator_core.gds`, and its `--png` option the picture below). The input pair is common-centroid with dummies, the loads and both latches are mirrored about one axis, and every storage net (sp, sn, lp, ln, qp, qn, vsw, ap, an) is labelled so that benches can inject into it after extraction. `signoff/comparator_core.toml` checks the kit's DRC and LVS on it, extracts it, and holds its own rows: the core's decision time with phases and reference current from the bench, and the two rules that `layout/rules.py` measures on the layout as the specification words them (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines). Five planted faults are [[fault]] entries: a data register without reset (logic), a wake-up wait one clock short (logic, caught by the logic's bench), a sampling gate at minimum length (circuit), an input pair at a tenth of its width, whose lower gm raises the model's input-referred noise and drops its SNDR to about 50 dB (circuit, caught by the sndr row), and a crossed input pair in the layout script.
+The comparator core is drawn by `layout/comparator_core.py` with klayout.db and the kit's PCells (`make layout` writes `build/layout/comparator_core.gds`, and its `--png` option the picture below). The input pair is common-centroid with dummies, drawn as four two-finger groups a side (A B B A B A A B), each on one drain with every source strip shared, the loads and both latches are mirrored about one axis, and every storage net (sp, sn, lp, ln, qp, qn, vsw, ap, an) is labelled so that benches can inject into it after extraction. `signoff/comparator_core.toml` checks the kit's DRC and LVS on it, extracts it, and holds its own rows: the core's decision time with phases and reference current from the bench, and the two rules that `layout/rules.py` measures on the layout as the specification words them (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines). Five planted faults are [[fault]] entries: a data register without reset (logic), a wake-up wait one clock short (logic, caught by the logic's bench), a sampling gate at minimum length (circuit), an input pair at a tenth of its width, whose lower gm raises the model's input-referred noise and drops its SNDR to about 50 dB (circuit, caught by the sndr row), and a crossed input pair in the layout script.
 
 The real-number model (`model/`) takes its comparator, noise, DAC, tracking and wake-up parameters from block runs at the corner of each run, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The set_window bench runs it on the same hits as the extracted core and prints `model_error_pct`, the model_window bench compares its upset window with the extracted core's at 0.01 to 0.1 pC and three inputs, and the `model` bench runs a near-Nyquist sine through it and prints the SNDR. The logic's self-checking bench (`benches/logic_tb.sv`) runs random inputs in both modes with pd and reset asserted in the middle of conversions and inputs beyond full scale, and compares each code with the ideal. The `flow` bench runs the kit's stock OpenROAD flow on `rtl/sar_logic.sv` (`flow/run.sh`) and reads its slack, violations and power. The chip-level density markers (15) are left out of its violation count, because the chip's fill meets them and not the block.
 

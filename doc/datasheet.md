@@ -74,8 +74,8 @@ rst_n clears the logic asynchronously, including data. While pd is high the bias
 | supply | 1.08 to 1.32 V |
 | temperature | -40 to 105 C |
 | sampling capacitance | 2.39 pF array and 1.68 pF attenuation capacitor on each side (tt block run of the model's parameters) |
-| supply current, tt, fast mode | 204.7 uA analog (vdd and vref) and 31.2 uA logic from the flow's power report, 235.9 uA in all |
-| comparator core area | 48.2 um by 84.7 um |
+| supply current, tt, fast mode | 208.2 uA analog (vdd and vref) and 31.2 uA logic from the flow's power report, 239.4 uA in all |
+| comparator core area | 47.2 um by 84.7 um |
 | logic area | 4805 um2 of standard cells |
 
 The table below holds every row of the specification and of the project at the corners where the row runs (tt, ss_hot, ss_cold, ff_cold, each mode where the row has both). Min and Max are the least and greatest value over those runs, and Typ is the tt value, or the mean of the two modes at tt. "Extracted core" means that the comparator core is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads.
@@ -84,25 +84,26 @@ The table below holds every row of the specification and of the project at the c
 |---|---|---|---|---|---|---|---|
 | code error, whole conversions | tt, each mode | 0 | 0 | 0 | LSB | at most 2 | schematic, extracted core |
 | code error, nine DC inputs across the range | fast mode | 0 | 0 | 0 | LSB | at most 2 | schematic, extracted core |
-| decision time, 0.9 mV after a full-scale opposite decision | fast mode | 0.767 | 0.994 | 1.48 | ns | at most 8 | extracted core |
-| comparator offset, sigma of 30 mismatch samples | tt, each mode | 3.13 | 3.14 | 3.14 | mV | at most 4 | extracted core |
-| comparator offset, sigma of 30 mismatch samples | ss_cold, each mode | 2.53 |  | 2.54 | mV | at most 4 | extracted core |
-| critical time, 0.1 pC at 17.6 mV, storage nodes | each mode | 0.963 | 1.12 | 1.4 | ns | at most 2 | extracted core |
-| model critical time against the extracted core | each mode | 10.7 | 11.5 | 20.3 | % | at most 30 | model, extracted core |
-| model upset window against the extracted core, 0.01 to 0.1 pC, 5 to 20 LSB | fast mode | 13.2 | 15.2 | 25.4 | % | at most 30 | model, extracted core |
-| model upset window against the extracted core, same points | ss_cold, slow mode | 25.5 |  | 25.5 | % | at most 30 | model, extracted core |
+| decision time, 0.9 mV after a full-scale opposite decision | fast mode | 0.815 | 1.06 | 1.53 | ns | at most 8 | extracted core |
+| comparator offset, sigma of 30 mismatch samples | tt, each mode | 1.75 | 1.75 | 1.75 | mV | at most 4 | extracted core |
+| comparator offset, sigma of 30 mismatch samples | ss_cold, each mode | 1.92 |  | 1.92 | mV | at most 4 | extracted core |
+| comparator offset, sigma of 30 mismatch samples | ff, 105 C, 1.08 V, each mode | 2.08 |  | 2.08 | mV | at most 4 | extracted core |
+| critical time, 0.1 pC at 17.6 mV, storage nodes | each mode | 0.981 | 1.16 | 1.45 | ns | at most 2 | extracted core |
+| model critical time against the extracted core | each mode | 0.65 | 1.62 | 3.04 | % | at most 30 | model, extracted core |
+| model upset window against the extracted core, 0.01 to 0.1 pC, 5 to 20 LSB | fast mode | 9.33 | 9.4 | 60.2 | % | at most 30 | model, extracted core |
+| model upset window against the extracted core, same points | ss_cold, slow mode | 16.8 |  | 16.8 | % | at most 30 | model, extracted core |
 | bias settling to 2% after supply ramp or pd release | each mode | 0.353 | 0.51 | 0.588 | us | at most 1 | schematic, extracted core as load |
 | first correct code after pd release | ss_cold, each mode | 1.42 |  | 1.42 | us | at most 2 | schematic, extracted core |
-| vdd and vref current, analog part | tt, fast mode | 204.7 | 204.7 | 204.7 | uA | at most 300 | schematic, extracted core |
+| vdd and vref current, analog part | tt, fast mode | 208.2 | 208.2 | 208.2 | uA | at most 300 | schematic, extracted core |
 | vdd and vref current in power-down | tt, 27 C | 0.0829 | 0.0829 | 0.0829 | uA | at most 1 (stretch) | schematic, extracted core |
-| SNDR, near-Nyquist sine, 0.5 dB below full scale | tt, each mode | 56.7 | 56.9 | 57.0 | dB | at least 56 | model |
-| SNDR, the stretch figure | tt, each mode | 56.7 | 56.9 | 57.0 | dB | at least 59 (stretch) | model |
+| SNDR, near-Nyquist sine, 0.5 dB below full scale | tt, each mode | 58.5 | 58.7 | 58.9 | dB | at least 56 | model |
+| SNDR, the stretch figure | tt, each mode | 58.5 | 58.7 | 58.9 | dB | at least 59 (stretch) | model |
 | spread of the MSB sampling gate's Ron over 0 to 0.9 V |  | 4.5 | 9.62 | 50.4 | ohm | at most 70 | schematic |
 | sampling settling to 1/4 LSB after a full-scale step |  | 52.0 | 109.1 | 168.6 | ns | at most 312 | schematic |
 | DAC settling to 1/4 LSB, 50 ohm reference source |  | 3.68 | 4.25 | 5.18 | ns | at most 25 | schematic |
 | code error, 16 seeded DC inputs near the ends, the quarters and mid-scale | ff, 105 C, 1.08 V, fast mode | 0 |  | 1 | LSB | at most 1 | schematic, extracted core |
-| vdd minus the highest floating top plate | ff, 105 C, 1.08 V | 69.0 |  | 69.0 | mV | at least 0 | schematic, extracted core |
-| top-plate droop over one conversion, referred to the input | ff, 105 C, 1.08 V | 0.175 |  | 0.175 | LSB | at most 0.25 | schematic, extracted core |
+| vdd minus the highest floating top plate | ff, 105 C, 1.08 V | 70.2 |  | 70.2 | mV | at least 0 | schematic, extracted core |
+| top-plate droop over one conversion, referred to the input | ff, 105 C, 1.08 V | 0.151 |  | 0.151 | LSB | at most 0.25 | schematic, extracted core |
 | phase margin of the bias's cold-branch loop, cmp_en low and high |  | 74.7 | 77.2 | 82.3 | deg | at least 60 | schematic, extracted core as load |
 | phase margin of the cold-branch loop | ff, 105 C, 1.08 V | 71.5 |  | 72.8 | deg | at least 60 | schematic, extracted core as load |
 | phase margin of the cold-branch loop | ss, -40 C, 1.32 V | 80.6 |  | 81.2 | deg | at least 60 | schematic, extracted core as load |
@@ -115,9 +116,9 @@ The table below holds every row of the specification and of the project at the c
 | worst hold slack, 5% derate | slow and fast Liberty | 0.132 | 0.132 | 0.132 | ns | at least 0 | routed logic |
 | routing and DRC violations |  | 0 | 0 | 0 |  | at most 0 | routed logic |
 
-Run: `make test` (`signoff run` on `signoff/skolatchsar.toml`, verdict SIGNOFF PASS), 2026-12-25. The table is generated by `doc/electrical.py` from that run's `build/signoff/skolatchsar/spec/values.csv` and `table.md`.
+Run: clean-clone `.ci/run` of 2026-12-25 (`make test`, `signoff run` on `signoff/skolatchsar.toml`, verdict SIGNOFF OPEN with model_window_agreement pending at ss_hot).
 
-The supply row leaves out the logic, which runs as RTL in every transistor-level simulation. Its current, 31.2 uA at 16 MHz and tt, comes from the power report of the stock flow (`flow` bench, same run) with 0.5 transitions a clock on the data inputs, and brings the total at tt in fast mode to 235.9 uA against the specification's 300 uA. The SNDR stretch figure of 59 dB is not met, as the real-number model section explains.
+The supply row leaves out the logic, which runs as RTL in every transistor-level simulation. Its current, 31.2 uA at 16 MHz and tt, comes from the power report of the stock flow (`flow` bench, same run) with 0.5 transitions a clock on the data inputs, and brings the total at tt in fast mode to 239.4 uA against the specification's 300 uA. The SNDR stretch figure of 59 dB is missed by 0.5 dB, as the real-number model section explains.
 
 ## Single-event upsets
 
@@ -131,7 +132,7 @@ The critical time is the widest window of hit times in which a 0.1 pC double-exp
 | qp, qn, wp, wn, vsw, t2, tail, icmp | no upset | no upset | no upset | no upset |
 | outp, outn (output buffer) | 0.18 ns | 0.34 ns | 0.18 ns | 0.34 ns |
 
-These are the widest windows of the recorded sweep (the runs of `make sweep`, 2026-12-25), on the extracted core with the bias and phase generator as schematics. The sign-off row (critical time at most 2 ns on the storage nodes) reaches 1.40 ns at ss_hot. The output buffer is upset only within about 0.3 ns before the clock edge at which the logic takes the decision.
+These are the widest windows of the recorded sweep (the runs of `make sweep`, 2026-12-25), on the extracted core with the bias and phase generator as schematics. The sweep was made on the core before its input pair was widened (12u/0.75u pair, 4u/0.13u cross-coupled load) and has not been rerun on the present core. On the present core the sign-off row (critical time at most 2 ns on the storage nodes) reaches 1.45 ns at ss_hot. The output buffer is upset only within about 0.3 ns before the clock edge at which the logic takes the decision.
 
 The tail reference icmp carries 1 pF of cap_cmim inside the core, so a 0.1 pC hit moves it by about 80 mV and the tail keeps running. icmp is hit in both polarities, because it also carries the p+ drains of the bias mirror. Without the capacitor a hit that pulled icmp down starved the tail and flipped decisions within 3.2 ns at ss_cold. Runs outside the recorded sweep (`SWEEP_NODES=icmp`, 2026-12-24) found no upset on icmp at ss_hot and ff_cold either.
 
@@ -149,7 +150,7 @@ The full table over every node of the core, hit times over a whole clock, both m
 |---|---|
 | sampling | bottom-plate charge on each side taken when the top-plate switch opens, with the input delayed by the tracking delay of the sampling network against input level, and seeded kT/C noise of the whole plate capacitance |
 | DAC | each binary group drawn, seeded, from the cap_cmim matching figure for the unit size, scaled by the square root of its unit count |
-| comparator | track phase with gm and tau+, a release phase after the phi1 edge, and regeneration phase with tau- up to the hand-off time, with the regeneration current and the storage-node swing limited as on the transistors, input-referred noise and offset; the noise is an estimate from `.noise`, integrated over the comparator's own track and regeneration windows, with the regeneration taken from the phi1 edge (the release phase is not in this weighting) |
+| comparator | sp and sn stepped apart in the track phase (gm, tau+) and in a release phase after the phi1 edge, with a node pushed up recovering at no more than the input device's current and one pushed down held within a measured peak, then one differential node regenerating with tau- and the latch state's gm and capacitance up to the hand-off time, with the regeneration current and the storage-node swing limited as on the transistors, input-referred noise and offset; the noise is an estimate from `.noise`, integrated over the comparator's own track and regeneration windows, with the regeneration taken from the phi1 edge (the release phase is not in this weighting) |
 | hit | double-exponential current (10 ps, 200 ps) into sp or sn at a chosen time and charge, solved by a 0.5 ps Runge-Kutta step |
 | mode, pd, wake-up | the mode pin through the logic, pd stops the logic and the bias, and the bias is ready a measured wake-up time after pd falls |
 
@@ -162,62 +163,65 @@ The parameters come from block runs at each corner (`model/params.py`, run by th
 | +ideal | ideal capacitors, no noise, no tracking delay |
 | +hit_node=sp or sn, +hit_time=T, +hit_charge=Q, +hit_polarity=up or down | one hit of charge Q (C) at T (s) |
 
-The phi1 edge does not start the regeneration at once. The core's storage nodes start to grow at tau- about 200 to 300 ps after it, and until then the model's node relaxes with its own time constant (cmp_tau_release). The release lasts cmp_latch_delay, and both figures are fitted so that the model's node crosses 5 mV at a 0.9 mV input, and 50 mV at a 17.6 mV input, at the times the core's nodes do in the decision runs. While the latch regenerates, the node is driven by at most cmp_tail, the storage capacitance times the slew of v(sp) - v(sn) between a quarter and three quarters of its settled swing. This is about half the tail current, because the input pair still takes part of the tail while the nodes part. The node is clipped at cmp_sat, the settled swing of sp against sn after a decision, as the rails clip the transistors' nodes, so a late hit can still reverse a regenerated node. The decision is the sign of the node at the hand-off time. All four figures come from the decisions without a hit in the block runs of each corner. The table gives them from the `make model-params` run of 2026-12-25 (model_params bench, extracted core, fast mode).
+Before the latch starts, the model steps sp and sn as two nodes, each as its deviation from its track level. A hit on a p+ drain lifts its node above the supply, where the PMOS loads turn off, so the node comes back at no more than cmp_up_current, the input device's current, and past the supply the other side's cross-coupled PMOS conducts in reverse with cmp_up_conductance. A hit on an n+ drain is held near the track level by the diode load, within cmp_down_peak. All four come from an up hit on sp and a down hit on sn, 0.1 pC each, in the block runs of each corner. From the latch start on, the nodes are one differential node, driven by the input pair's gm and loaded by the node capacitance of the latch state (cmp_latch_gm and cmp_latch_cp), which an AC run with the strobe held high measures at the balanced operating point. At ss_hot the input pair's gm in that state is 7% below its track value, because the storage nodes sit lower once the diode load is off.
+
+The phi1 edge does not start the regeneration at once. The core's storage nodes start to grow at tau- about 200 to 300 ps after it, and until then each of the model's nodes relaxes with its own time constant (cmp_tau_release). The release lasts cmp_latch_delay, and both figures are fitted so that the model's node crosses 5 mV at a 0.9 mV input, and 50 mV at a 17.6 mV input, at the times the core's nodes do in the decision runs. While the latch regenerates, the node is driven by at most cmp_tail, the latch state's capacitance times the slew of v(sp) - v(sn) between a quarter and three quarters of its settled swing. This is about half the tail current, because the input pair still takes part of the tail while the nodes part. The node is clipped at cmp_sat, the settled swing of sp against sn after a decision, as the rails clip the transistors' nodes, so a late hit can still reverse a regenerated node. The decision is the sign of the node at the hand-off time. All four figures come from the decisions without a hit in the block runs of each corner. The table gives them from the `make model-params` run of 2026-12-25 (model_params bench, extracted core, fast mode).
 
 | Corner | cmp_latch_delay | cmp_tau_release | cmp_tail | cmp_sat |
 |---|---|---|---|---|
-| tt | 227 ps | 186 ps | 85.8 uA | 0.846 V |
-| ss_hot | 311 ps | 260 ps | 41.3 uA | 0.686 V |
-| ss_cold | 238 ps | 163 ps | 48.6 uA | 0.704 V |
-| ff_cold | 202 ps | 132 ps | 106.0 uA | 0.971 V |
+| tt | 209 ps | 167 ps | 97.7 uA | 0.776 V |
+| ss_hot | 259 ps | 232 ps | 42.6 uA | 0.556 V |
+| ss_cold | 203 ps | 149 ps | 66.2 uA | 0.673 V |
+| ff_cold | 182 ps | 124 ps | 119.2 uA | 0.916 V |
 
-The model_window bench compares the model's upset window with the extracted core's over three charges and three inputs (about 5, 10 and 20 LSB at the comparator). On the core it searches the hits that drive v(sp) - v(sn) against the decision (sp pulled up and sn pulled down), at a positive input, and takes the wider of the two windows. The error is the difference of the widths over the core's width, and rows model_window_agreement (every corner, fast mode) and model_window_agreement_slow (ss_cold, slow mode) hold its largest value to 30%. Core edges are found to 20 ps on windows of 0.8 ns or more and to 10 ps below, so a core width is known to within 2.5%. The errors below are from the model_window runs of 2026-12-25 (model with parameters from block runs at the same corner, against the extracted core with the bias and phase generator as schematics).
+The limits of the track and release phases and the latch state come from the same run.
+
+| Corner | cmp_up_headroom | cmp_up_current | cmp_up_conductance | cmp_down_peak | gm, track and latch | cp, track and latch |
+|---|---|---|---|---|---|---|
+| tt | 498 mV | 62.7 uA | 0.731 mS | 330 mV | 1.090, 1.091 mS | 52.7, 52.5 fF |
+| ss_hot | 511 mV | 54.9 uA | 0.690 mS | 328 mV | 0.834, 0.776 mS | 53.0, 58.5 fF |
+| ss_cold | 586 mV | 54.3 uA | 0.759 mS | 351 mV | 1.173, 1.160 mS | 53.2, 53.6 fF |
+| ff_cold | 478 mV | 70.9 uA | 0.805 mS | 285 mV | 1.414, 1.412 mS | 53.1, 52.6 fF |
+
+The model_window bench compares the model's upset window with the extracted core's over three charges and three inputs (about 5, 10 and 20 LSB at the comparator). On the core it searches the hits that drive v(sp) - v(sn) against the decision (sp pulled up and sn pulled down), at a positive input, takes the wider of the two windows and compares it with the model's window for the same node and polarity. The error is the difference of the widths over the core's width, and rows model_window_agreement (every corner, fast mode) and model_window_agreement_slow (ss_cold, slow mode) hold its largest value to 30%. Core edges are found to 20 ps on windows of 0.8 ns or more and to 10 ps below, so a core width is known to within 2.5%. The errors below are from the model_window runs of the clean-clone `.ci/run` of 2026-12-25 (model with parameters from block runs at the same corner, against the extracted core with the bias and phase generator as schematics).
 
 | Charge, input | tt | ss_hot | ss_cold | ff_cold | ss_cold, slow |
 |---|---|---|---|---|---|
-| 0.01 pC, 5.2 mV | 2.8% | 4.3% | 2.7% | 3.3% | 2.7% |
-| 0.01 pC, 10.3 mV | 0.0% | 1.5% | 3.9% | 0.0% | 3.9% |
-| 0.01 pC, 20.6 mV | 3.6% | 9.1% | 15.1% | 0.0% | 15.1% |
-| 0.05 pC, 5.2 mV | 9.8% | 14.4% | 17.3% | 7.6% | 16.8% |
-| 0.05 pC, 10.3 mV | 11.2% | 15.4% | 19.5% | 9.9% | 19.6% |
-| 0.05 pC, 20.6 mV | 15.2% | 16.9% | 25.4% | 13.2% | 25.5% |
-| 0.1 pC, 5.2 mV | 8.7% | 13.1% | 15.5% | 8.2% | 16.1% |
-| 0.1 pC, 10.3 mV | 11.2% | 13.8% | 18.2% | 8.5% | 18.3% |
-| 0.1 pC, 20.6 mV | 11.1% | 14.7% | 20.4% | 12.7% | 20.5% |
-| worst | 15.20% | 16.89% | 25.44% | 13.17% | 25.51% |
+| 0.01 pC, 5.2 mV | 3.1% | 0.0% | 3.2% | 3.8% | 3.2% |
+| 0.01 pC, 10.3 mV | 0.0% | 1.9% | 2.8% | 3.5% | 2.8% |
+| 0.01 pC, 20.6 mV | 0.0% | 60.3% | 0.0% | 0.0% | 0.0% |
+| 0.05 pC, 5.2 mV | 9.4% | 7.6% | 12.5% | 9.3% | 12.5% |
+| 0.05 pC, 10.3 mV | 6.4% | 5.8% | 12.2% | 6.7% | 13.6% |
+| 0.05 pC, 20.6 mV | 5.8% | 5.2% | 16.7% | 5.8% | 16.8% |
+| 0.1 pC, 5.2 mV | 4.1% | 3.4% | 5.1% | 4.7% | 5.1% |
+| 0.1 pC, 10.3 mV | 0.8% | 0.0% | 2.5% | 0.0% | 2.5% |
+| 0.1 pC, 20.6 mV | 2.7% | 0.0% | 2.9% | 2.1% | 2.9% |
+| worst | 9.40% | 60.25% | 16.72% | 9.33% | 16.76% |
 
-At 0.01 pC the model's edges lie within 60 ps of the core's. At 0.05 and 0.1 pC the core's window on sp is 50 to 270 ps wider than its window on sn, and the model, which has one differential node, follows the sn window (at ss_cold, 0.05 pC, 20.6 mV, the model gives -0.377 to +0.473 ns and the core's sn window is -0.397 to +0.473 ns). The remaining error is on the short side and comes from that asymmetry. Each run takes 135 to 145 simulations of the core and 120 to 175 s of CPU.
-
-| Run | Corner, mode | Core simulations | CPU time |
-|---|---|---|---|
-| mw2_tt_f1 | tt, fast | 137 | 139 s |
-| mw2_ss_hot_f1 | ss_hot, fast | 137 | 144 s |
-| mw2_ss_cold_f1 | ss_cold, fast | 145 | 140 s |
-| mw2_ff_cold_f1 | ff_cold, fast | 135 | 120 s |
-| mw2_ss_cold_f0 | ss_cold, slow | 143 | 175 s |
+At 0.01 pC and 20.6 mV the core has no window at tt, ss_cold and ff_cold, and neither has the model. At ss_hot that point lies near the core's upset threshold. The core's window for sn pulled down is +0.005 to +0.155 ns from the phi1 edge, and the model's +0.095 to +0.155 ns, so the row misses there and stands in `signoff/pending`. The model's release phase restores a deviation that appears after the phi1 edge with cmp_tau_release, while on the core the diode load is being switched off and barely restores it before the latch regenerates.
 
 The model's critical time was compared with the extracted core's for the same hit, charge, input and node, with the parameters from block runs at the same corner (set_window's `model_error_pct`, row model_agreement, at most 30%).
 
 | Corner | Extracted core, fast | Model, fast | Error, fast | Extracted core, slow | Model, slow | Error, slow |
 |---|---|---|---|---|---|---|
-| tt | 1.125 ns | 0.994 ns | 11.7% | 1.122 ns | 0.994 ns | 11.4% |
-| ss_hot | 1.403 ns | 1.194 ns | 14.9% | 1.403 ns | 1.194 ns | 14.9% |
-| ss_cold | 1.369 ns | 1.091 ns | 20.3% | 1.363 ns | 1.088 ns | 20.2% |
-| ff_cold | 0.963 ns | 0.859 ns | 10.7% | 0.963 ns | 0.859 ns | 10.7% |
+| tt | 1.156 ns | 1.175 ns | 1.6% | 1.156 ns | 1.175 ns | 1.6% |
+| ss_hot | 1.447 ns | 1.456 ns | 0.7% | 1.447 ns | 1.456 ns | 0.7% |
+| ss_cold | 1.441 ns | 1.397 ns | 3.0% | 1.434 ns | 1.394 ns | 2.8% |
+| ff_cold | 0.984 ns | 1.000 ns | 1.6% | 0.981 ns | 1.000 ns | 1.9% |
 
-The critical times and errors are those that set_window printed in its runs of 2026-12-25 (sw_CORNER_f1 and sw_CORNER_f0, model with the release phase). At every corner the widest core window is that of sp pulled up, and the model's window is close to the core's window on sn pulled down (at ss_cold, fast mode, -0.548 to +0.542 ns against -0.567 to +0.564 ns after the phi1 edge, while sp pulled up gives -0.742 to +0.627 ns).
+These are the set_window figures of the same run.
 
 The SNDR comes from a 4096-point record of a near-Nyquist sine (2039 cycles, 0.5 dB below full scale, Blackman-Harris window) at tt, with the parameters from block runs at tt (`model` bench).
 
 | Figure | Fast mode | Slow mode |
 |---|---|---|
-| SNDR | 56.70 dB | 57.02 dB |
-| SFDR | 75.8 dB | 73.6 dB |
-| ENOB | 9.13 | 9.18 |
+| SNDR | 58.52 dB | 58.86 dB |
+| SFDR | 74.5 dB | 74.7 dB |
+| ENOB | 9.43 | 9.49 |
 
-All three are printed by the `model` bench of `make test` on 2026-12-25.
+All three are printed by the `model` bench of the clean-clone `.ci/run` of 2026-12-25.
 
-The comparator noise is the largest term. Its estimate from `.noise` is 0.41 mV at the comparator, or 0.70 mV referred to the input through the top-plate attenuation. Two seeded transient runs of the extracted core, made before the 1 pF capacitor was added on icmp, give 0.366 mV (standard error 0.014 mV) by a probit fit of their decisions, 11% below the estimate ([noise_probit.md](noise_probit.md), `make probit`). The estimate is kept in the model, so its SNDR errs low, and the residual offsets of the two seeds suggest that the fit's standard error is too small. With `+ideal` (no mismatch, noise or tracking delay) the same record gives 61.6 dB, and without the comparator noise alone 61.1 dB (model runs at tt, seed 1, 2026-12-24, before a correction of the tracking delay that moved the full model's figure by 0.1 dB). The stretch figure of 59 dB is not met. It would need the input-referred comparator noise at about 0.4 mV, which the attenuation capacitor that keeps the top plates inside the rails makes 1.7 times harder to reach.
+The comparator noise is the largest term. Its estimate from `.noise` is 0.27 mV at the comparator, or 0.47 mV referred to the input through the top-plate attenuation (0.41 and 0.70 mV before the input pair was widened). Two seeded transient runs of the extracted core, made before the 1 pF capacitor was added on icmp and before the input pair was widened, give 0.366 mV (standard error 0.014 mV) by a probit fit of their decisions, 11% below that design's estimate ([noise_probit.md](noise_probit.md), `make probit`). The estimate is kept in the model, so its SNDR errs low, and the residual offsets of the two seeds suggest that the fit's standard error is too small. With `+ideal` (no mismatch, noise or tracking delay) the same record gives 61.6 dB, and without the comparator noise alone 61.1 dB (model runs at tt, seed 1, 2026-12-24, before a correction of the tracking delay that moved the full model's figure by 0.1 dB). The stretch figure of 59 dB is not met. It would need the input-referred comparator noise at about 0.4 mV, which the attenuation capacitor that keeps the top plates inside the rails makes 1.7 times harder to reach.
 
 ![model spectrum](model_spectrum.png)
 
@@ -233,7 +237,7 @@ The `bias_loop` bench breaks the cold-branch loop at the gate of XMv2 and the be
 
 ![decision time against input](decision_time.png)
 
-The decision time runs from the strobe to the SR output, for a small input after a full-scale decision of the opposite sign. It was simulated on the extracted core, with the bias and phase generator as schematics, by the `decision_curve` bench of `tests/cases/datasheet.toml` (one `signoff sim` run a corner, 2026-12-24). Below 1 mV it grows by 60 ps at tt and by up to 130 ps at ss_cold for each factor of e by which the input falls. At 0.1 mV it stays below 1.8 ns at every corner, far inside the 31 ns that the logic allows.
+The decision time runs from the strobe to the SR output, for a small input after a full-scale decision of the opposite sign. It was simulated on the extracted core, with the bias and phase generator as schematics, by the `decision_curve` bench of `tests/cases/datasheet.toml` (one `signoff sim` run a corner, 2026-12-24), on the core before its input pair was widened. On the present core the 0.9 mV decision takes 1.06 ns at tt and 1.53 ns at ss_hot (comparator_speed, clean-clone `.ci/run` of 2026-12-25). Below 1 mV it grows by 60 ps at tt and by up to 130 ps at ss_cold for each factor of e by which the input falls. At 0.1 mV it stays below 1.8 ns at every corner, far inside the 31 ns that the logic allows.
 
 | Input | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -259,7 +263,7 @@ These figures come from the `flow` bench of `make test` on 2026-12-25. The logic
 
 ## Layout
 
-The comparator core is drawn by `layout/comparator_core.py` with klayout.db and the kit's PCells (`make layout`). The input pair is common-centroid with dummies, the loads and both latches are mirrored about one axis, and every storage net is labelled so that benches can inject into it after extraction. A 1 pF cap_cmim on icmp lies below the bottom vss rail, and its top plate rises on TopMetal1 to the icmp track above a drain column of the diode XMb. The core measures 48.2 um by 84.7 um (4081 um2) and passes the kit's DRC and LVS in `signoff/comparator_core.toml`. Its extracted wiring adds 6.2 fF to sp and sn, 4.1 fF to lp and ln, 3.4 fF to ap and an and 8.8 fF to qp and qn. The other blocks are not drawn yet and are simulated as schematics with estimated wire loads.
+The comparator core is drawn by `layout/comparator_core.py` with klayout.db and the kit's PCells (`make layout`). The input pair is common-centroid with dummies, drawn as four two-finger groups a side (A B B A B A A B), each on one drain with every source strip shared, the loads and both latches are mirrored about one axis, and every storage net is labelled so that benches can inject into it after extraction. A 1 pF cap_cmim on icmp lies below the bottom vss rail, and its top plate rises on TopMetal1 to the icmp track above a drain column of the diode XMb. The core measures 47.2 um by 84.7 um (3992 um2) and passes the kit's DRC and LVS in `signoff/comparator_core.toml`. Its extracted wiring adds 8.1 fF to sp and sn, 4.1 fF to lp and ln, 3.5 fF to ap and an and 8.9 fF to qp and qn. The other blocks are not drawn yet and are simulated as schematics with estimated wire loads.
 
 ![comparator core layout](comparator_core_layout.png)
 
