@@ -50,8 +50,13 @@ def analytic_window(p, vin, charge):
 
 def bisected_edges(flips, inside, step, tolerance):
     """Both edges of the scanned hit times that flip, each bisected outward from the scan."""
+    return bisect(flips, ((inside[0], inside[0] - step), (inside[-1], inside[-1] + step)), tolerance)
+
+
+def bisect(flips, brackets, tolerance):
+    """One edge for each (inside, outside) pair of hit times."""
     edges = []
-    for inner, outer in ((inside[0], inside[0] - step), (inside[-1], inside[-1] + step)):
+    for inner, outer in brackets:
         while abs(inner - outer) > tolerance:
             middle = (inner + outer) / 2
             inner, outer = (middle, outer) if flips(middle) else (inner, middle)
@@ -207,12 +212,7 @@ def test_clipped_window_known_answer(tmp_path):
     p = dict(linear(), cmp_sat=0.3)
     vin, charge = 17.6e-3, 0.05e-12
     flips = lambda t: clipped_node(p, vin, charge, t) > 0
-    edges = []
-    for inner, outer in ((-0.3e-9, -1.5e-9), (-0.3e-9, 1.2e-9)):
-        while abs(inner - outer) > 1e-12:
-            middle = (inner + outer) / 2
-            inner, outer = (middle, outer) if flips(middle) else (inner, middle)
-        edges.append((inner + outer) / 2)
+    edges = bisect(flips, ((-0.3e-9, -1.5e-9), (-0.3e-9, 1.2e-9)), 1e-12)
     found = model_window(p, "sp", "up", 1, charge, vin, str(tmp_path))
     assert found[0] == pytest.approx(edges[0], abs=6e-12)
     assert found[1] == pytest.approx(edges[1], abs=6e-12)
@@ -328,13 +328,7 @@ def stepped_sides(p, vin, charge, start, node, polarity, step=0.05e-12):
 
 def stepped_window(p, vin, charge, node, polarity):
     flips = lambda t: stepped_sides(p, vin, charge, t, node, polarity) > 0
-    edges = []
-    for inner, outer in ((-0.3e-9, -2.0e-9), (-0.3e-9, 1.2e-9)):
-        while abs(inner - outer) > 1e-12:
-            middle = (inner + outer) / 2
-            inner, outer = (middle, outer) if flips(middle) else (inner, middle)
-        edges.append((inner + outer) / 2)
-    return tuple(edges)
+    return bisect(flips, ((-0.3e-9, -2.0e-9), (-0.3e-9, 1.2e-9)), 1e-12)
 
 
 @pytest.mark.parametrize("node, polarity", [("sp", "up"), ("sn", "down")])
