@@ -31,6 +31,34 @@ Runs: `signoff sim tests/cases/crossings.toml comparator_speed bias_startup --co
 
 Every block works at every crossing and meets the limits of the rows it has at the sign-off corners. The comparator reference falls furthest at ff_wcs, 14% below tt, inside the 20% of the plan. Power-down current rises to 1.40 uA at ff_hot_low, where leakage is highest; the stretch row holds power-down at 27 C only. An input 50 mV beyond full scale, outside the specified range, still keeps the top plates 41 mV inside the rails, and its droop of 0.28 LSB at ff_hot_low is listed here only.
 
+## Comparator offset
+
+The offset sigma of the comparator was recorded once at every sign-off corner and crossing on the present core (24u/0.5u input pair, 6u/0.16u cross-coupled load, 15u diode load), extracted, with 30 mismatch samples in fast mode. Slow mode gives the same figures, because the core runs at the same bias once enabled. Runs: `signoff sim tests/cases/crossings.toml comparator_offset --corner ff_hot_low,ff_hot_high,tt_hot,ss_bcs,ff_wcs --at fast=1 --samples 30` and `signoff sim signoff/skolatchsar.toml comparator_offset --corner ss_hot,ff_cold --at fast=1 --samples 30`, 2026-12-25. The tt, ss_cold and hot fast figures are those of the rows offset_sigma, offset_sigma_ss_cold and offset_sigma_hot_fast in the clean-clone `.ci/run` of the same day, in both modes.
+
+| Corner or crossing | Process | Supply | Temperature | Passives | Sigma | Before the resize |
+|---|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical | 1.75 mV | 3.14 mV |
+| ss_hot | ss | 1.08 V | 105 C | wcs | 1.96 mV | 3.18 mV |
+| ss_cold | ss | 1.08 V | -40 C | wcs | 1.92 mV | 2.54 mV |
+| ff_cold | ff | 1.32 V | -40 C | bcs | 1.66 mV | |
+| ff_hot_low | ff | 1.08 V | 105 C | bcs | 2.09 mV | 4.35 mV |
+| ff_hot_high | ff | 1.32 V | 105 C | bcs | 2.14 mV | |
+| tt_hot | tt | 1.2 V | 105 C | typical | 1.87 mV | |
+| ss_bcs | ss | 1.08 V | -40 C | bcs | 1.91 mV | |
+| ff_wcs | ff | 1.32 V | -40 C | wcs | 1.64 mV | |
+
+The comparator's speed on the present core at the same crossings (`signoff sim tests/cases/crossings.toml comparator_speed --corner ff_hot_low,ff_hot_high,tt_hot,ss_bcs,ff_wcs --at fast=1`, 2026-12-25, extracted core) replaces the comparator columns of the blocks table above, which were run on the core before the resize.
+
+| Crossing | tau+ | tau- | Decision | Node common mode | Core current | icmp |
+|---|---|---|---|---|---|---|
+| ff_hot_low | 85 ps | 155 ps | 1.00 ns | 0.688 V | 186.4 uA | 20.9 uA |
+| ff_hot_high | 81 ps | 115 ps | 0.82 ns | 0.922 V | 207.4 uA | 22.8 uA |
+| tt_hot | 93 ps | 146 ps | 1.06 ns | 0.749 V | 178.2 uA | 20.1 uA |
+| ss_bcs | 81 ps | 132 ps | 1.33 ns | 0.480 V | 182.1 uA | 22.6 uA |
+| ff_wcs | 83 ps | 125 ps | 0.92 ns | 0.856 V | 155.3 uA | 16.7 uA |
+
+The figures before the resize are from the extracted core of the previous sign-off runs and from the runs that found the miss at ff_hot_low. The spread still grows with temperature and the fast process, but by less than before, because the loads' length mismatch now reaches the input through a pair of 1.5 times the gm. A 30-sample sigma has a standard error of about 13%. 90 extracted samples at ff_hot_low give 2.52 mV, so the 30 samples of the row there read low by about a sixth.
+
 ## Bias loops
 
 Run: `signoff sim tests/cases/crossings.toml bias_loop --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs --at en=0,1`, made on 2026-12-25 with the bias schematic and the extracted core as its load. The cold-branch loop is opened at the gate of XMv2 and the beta multiplier's loop at the gate of XM4. The step is 100 nA into vb, which moves icmp by about 0.5%.
