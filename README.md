@@ -136,7 +136,7 @@ Fast mode runs one conversion every 16 clocks. Slow mode runs the same conversio
 
 The benches are plain ngspice decks in `benches/`, run by `signoff` at the corners of `signoff/skolatchsar.limits.toml` (tt, ss_hot, ss_cold, ff_cold). `signoff/skolatchsar.toml` lists the cells and benches and adds the project's own rows. The whole-converter benches (conversion, dc_codes, hot_codes, wakeup, supply, powerdown) write their waveforms to a table that `benches/measure.py` reads, and the three comparator benches share `benches/comparator_fixture.spice`, so that the schematic and the extracted core see the same bias, phases and loads, and the sampling and top_plates benches build both DAC sides from `benches/dac_side_fixture.spice`, wired as the top level. The top_plates bench holds the top plates through one conversion after the first trial at ff, 105 C and 1.08 V, the hot fast crossing. The hot_codes deck is written by `benches/hot_codes.py` from a fixed seed, and each of its four groups is one run, whose input jumps across the range after each sampling. Noise figures from ngspice are estimates from `.noise`, because its devices are silent in transient. Open items are listed in `signoff/pending`, which `make test` prints.
 
-The comparator core is drawn by `layout/comparator_core.py` with klayout.db and the kit's PCells (`make layout` writes `build/layout/comparator_core.gds`, and its `--png` option the picture below). The input pair is common-centroid with dummies, drawn as four two-finger groups a side (A B B A B A A B), each on one drain with every source strip shared, the loads and both latches are mirrored about one axis, and every storage net (sp, sn, lp, ln, qp, qn, vsw, ap, an) is labelled so that benches can inject into it after extraction. `signoff/comparator_core.toml` checks the kit's DRC and LVS on it, extracts it, and holds its own rows: the core's decision time with phases and reference current from the bench, and the two rules that `layout/rules.py` measures on the layout as the specification words them (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines). Five planted faults are [[fault]] entries: a data register without reset (logic), a wake-up wait one clock short (logic, caught by the logic's bench), a sampling gate at minimum length (circuit), an input pair at a tenth of its width, whose lower gm raises the model's input-referred noise and drops its SNDR to about 50 dB (circuit, caught by the sndr row), and a crossed input pair in the layout script.
+The comparator core is drawn by `layout/comparator_core.py` with klayout.db and the kit's PCells (`make layout` writes `build/layout/comparator_core.gds`, and its `--png` option the picture below). The input pair is common-centroid with dummies, drawn as four two-finger groups a side (A B B A B A A B), each on one drain with every source strip shared, the loads and both latches are mirrored about one axis, and every storage net (sp, sn, lp, ln, qp, qn, vsw, ap, an) is labelled so that benches can inject into it after extraction. `signoff/comparator_core.toml` checks the kit's DRC and LVS on it, extracts it, and holds its own rows: the core's decision time with phases and reference current from the bench, and the two rules that `layout/rules.py` measures on the layout as the specification words them (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines). Five planted faults are [[fault]] entries: a data register without reset (logic), a wake-up wait one clock short (logic, caught by the logic's bench), a sampling gate at minimum length (circuit), an input pair at a tenth of its width, whose lower gm raises the model's input-referred noise and drops its SNDR to 53.5 dB in fast mode (circuit, caught by the sndr row), and a crossed input pair in the layout script.
 
 The real-number model (`model/`) takes its comparator, noise, DAC, tracking and wake-up parameters from block runs at the corner of each run, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The set_window bench runs it on the same hits as the extracted core and prints `model_error_pct`, the model_window bench compares its upset window with the extracted core's at 0.01 to 0.1 pC and three inputs, and the `model` bench runs a near-Nyquist sine through it and prints the SNDR. The logic's self-checking bench (`benches/logic_tb.sv`) runs random inputs in both modes with pd and reset asserted in the middle of conversions and inputs beyond full scale, and compares each code with the ideal. The `flow` bench runs the kit's stock OpenROAD flow on `rtl/sar_logic.sv` (`flow/run.sh`) and reads its slack, violations and power. The chip-level density markers (15) are left out of its violation count, because the chip's fill meets them and not the block.
 
