@@ -15,8 +15,7 @@ def hit_pwl(t_hit, charge=0.1e-12, rise=10e-12, fall=200e-12, points=40):
     while offsets[-1] < 12 * fall:
         offsets.append(offsets[-1] + step)
         step = min(step * 1.25, fall / 4)
-    peak = charge / (fall - rise)
-    current = [peak * (math.exp(-x / fall) - math.exp(-x / rise)) for x in offsets]
+    current = [hit_current(x, charge, rise, fall) for x in offsets]
     area = sum((offsets[i + 1] - offsets[i]) * (current[i] + current[i + 1]) / 2
                for i in range(len(offsets) - 1))
     scale = charge / area
@@ -24,6 +23,13 @@ def hit_pwl(t_hit, charge=0.1e-12, rise=10e-12, fall=200e-12, points=40):
     pairs += [(t_hit + x, c * scale) for x, c in zip(offsets, current)]
     pairs.append((t_hit + offsets[-1] + fall, 0.0))
     return pairs
+
+
+def hit_current(age, charge=0.1e-12, rise=10e-12, fall=200e-12):
+    """Double-exponential hit current at age after the hit starts, zero before."""
+    if age <= 0:
+        return 0.0
+    return charge / (fall - rise) * (math.exp(-age / fall) - math.exp(-age / rise))
 
 
 def bisect_edge(flips, inside, outside, resolution=5e-12):

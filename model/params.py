@@ -7,7 +7,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from search import SearchError, hit_pwl, read_figures
+from search import SearchError, hit_current, hit_pwl, read_figures
 
 VCM = 0.75
 LEAD = 3.5e-9
@@ -236,12 +236,6 @@ def hit_charge_between(start, stop):
     return delivered(stop) - delivered(start)
 
 
-def hit_current_at(age):
-    if age <= 0:
-        return 0.0
-    return HIT_CHARGE / (HIT_FALL - HIT_RISE) * (math.exp(-age / HIT_FALL) - math.exp(-age / HIT_RISE))
-
-
 def node_limits(runs, cp, vdd):
     """Headroom, recovery current and conductance above the supply of a node pushed up, and the
     peak of a node pushed down.
@@ -268,7 +262,8 @@ def node_limits(runs, cp, vdd):
                           f" {up['t_high']:.4g} s, a quarter at {up['t_low']:.4g} s")
     charge = hit_charge_between(up["t_high"] - up["t_hit"], up["t_low"] - up["t_hit"])
     current = (cp * 0.5 * headroom + charge) / duration
-    conductance = (hit_current_at(up["t_top"] - up["t_hit"]) - current) / (up_peak - headroom)
+    at_peak = hit_current(up["t_top"] - up["t_hit"], HIT_CHARGE, HIT_RISE, HIT_FALL)
+    conductance = (at_peak - current) / (up_peak - headroom)
     if conductance <= 0:
         raise SearchError(f"the hit current at the peak is below the recovery current of {current * 1e6:.1f} uA")
     return {"cmp_up_headroom": headroom, "cmp_up_current": current, "cmp_up_conductance": conductance,

@@ -139,6 +139,17 @@ module sar_comparator_model (
     return side_limited(drive * cmp_tau_plus / cmp_cp);
   endfunction
 
+  // one Runge-Kutta step of one node, with its drive at the start, middle and end of the step
+  function automatic real side_step(input real middle, input real span, input real side, input real drive_start,
+                                    input real drive_middle, input real drive_end);
+    real k1, k2, k3, k4;
+    k1 = side_slope(middle, side, drive_start);
+    k2 = side_slope(middle, side_limited(side + span / 2 * k1), drive_middle);
+    k3 = side_slope(middle, side_limited(side + span / 2 * k2), drive_middle);
+    k4 = side_slope(middle, side_limited(side + span * k3), drive_end);
+    return side_limited(side + span / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4));
+  endfunction
+
   // with a hit, the nodes are stepped (fourth-order Runge-Kutta) from the hit, or from the edge if the
   // hit comes later, to the hand-off. Steps fall on the edge and the latch start, each takes its phase
   // from its middle, and each stage is limited
@@ -147,7 +158,7 @@ module sar_comparator_model (
   task automatic node_with_hit(input real vin, input real hit_at, input real charge, input bit on_sp,
                                output real node);
     real middle, at, span, plus, minus, share, current;
-    real p1, p2, p3, p4, m1, m2, m3, m4, k1, k2, k3, k4, plus_stage, minus_stage;
+    real k1, k2, k3, k4;
     real hit_plus [0:2];
     real hit_minus [0:2];
     at = hit_at < 0.0 ? -Step * $ceil(-hit_at / Step) : 0.0;
@@ -164,22 +175,8 @@ module sar_comparator_model (
         hit_plus[k] = on_sp ? current : 0.0;
         hit_minus[k] = on_sp ? 0.0 : current;
       end
-      p1 = side_slope(middle, plus, -share + hit_plus[0]);
-      m1 = side_slope(middle, minus, share + hit_minus[0]);
-      plus_stage = side_limited(plus + span / 2 * p1);
-      minus_stage = side_limited(minus + span / 2 * m1);
-      p2 = side_slope(middle, plus_stage, -share + hit_plus[1]);
-      m2 = side_slope(middle, minus_stage, share + hit_minus[1]);
-      plus_stage = side_limited(plus + span / 2 * p2);
-      minus_stage = side_limited(minus + span / 2 * m2);
-      p3 = side_slope(middle, plus_stage, -share + hit_plus[1]);
-      m3 = side_slope(middle, minus_stage, share + hit_minus[1]);
-      plus_stage = side_limited(plus + span * p3);
-      minus_stage = side_limited(minus + span * m3);
-      p4 = side_slope(middle, plus_stage, -share + hit_plus[2]);
-      m4 = side_slope(middle, minus_stage, share + hit_minus[2]);
-      plus = side_limited(plus + span / 6.0 * (p1 + 2.0 * p2 + 2.0 * p3 + p4));
-      minus = side_limited(minus + span / 6.0 * (m1 + 2.0 * m2 + 2.0 * m3 + m4));
+      plus = side_step(middle, span, plus, -share + hit_plus[0], -share + hit_plus[1], -share + hit_plus[2]);
+      minus = side_step(middle, span, minus, share + hit_minus[0], share + hit_minus[1], share + hit_minus[2]);
       at += span;
       if (at > -Step / 2 && at < Step / 2) at = 0.0;
     end
