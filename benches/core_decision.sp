@@ -81,21 +81,32 @@ meas tran d2 find v(outp) at=185n
 meas tran d3 find v(outp) at=247.5n
 let ok = (d0 lt 0.2 * vdd_v) and (d1 gt 0.8 * vdd_v) and (d2 gt 0.8 * vdd_v) and (d3 lt 0.2 * vdd_v)
 
-* phi1 edge 50% to output 50% on the small decisions
+* phi1 edge 50% to outp 50% on the small decisions, outp being the output that the logic reads:
+* it rises on the +0.9 mV decision and falls on the -0.9 mV one, where qn charges through the hold PMOS
 meas tran te1 when v(phi1b)=$&hv rise=2
-meas tran to1 when v(outp)=$&hv rise=1
+meas tran to1 when v(outp)=$&hv rise=1 from=$&te1
 meas tran te3 when v(phi1b)=$&hv rise=4
-meas tran to3 when v(outn)=$&hv rise=1
+meas tran to3 when v(outp)=$&hv fall=1 from=$&te3
+* a failed measure sets no vector and the let that reads it does nothing, so a time stays -1
+* unless both of its edges were found
+let dec1 = -1
+let dec3 = -1
 let dec1 = (to1 - te1) * 1e9
 let dec3 = (to3 - te3) * 1e9
 let worst = dec1
 if dec3 gt worst
   let worst = dec3
 end
-if ok
-  echo "decision_ns = $&worst"
+if (dec1 le 0) or (dec3 le 0)
+  echo "missing decision edge: $&dec1 $&dec3"
 else
-  echo "wrong decision: $&d0 $&d1 $&d2 $&d3"
+  if ok
+    echo "decision_ns = $&worst"
+    echo "decision_rise_ns = $&dec1"
+    echo "decision_fall_ns = $&dec3"
+  else
+    echo "wrong decision: $&d0 $&d1 $&d2 $&d3"
+  end
 end
 .endc
 .end

@@ -277,3 +277,21 @@ The landing that repaired G1 to G3 was read as netlists and records, its whole C
      - minor
      - No fix was needed against the 30% rows, but the wider input pair of H1 shrank the model's window more than the core's up-hit window and took the model's error at ss_cold to 27.9%. The model now steps sp and sn apart before the latch, with the recovery current and supply clamp of a node pushed up and the peak of a node pushed down measured per corner.
      - The rows model_agreement, model_window_agreement and model_window_agreement_slow, and the model's tests of both polarities.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - Negative decisions were timed on outn. outp, which the logic reads, falls 0.2 to 0.7 ns later.
+     - minor
+     - Both decision benches time outp on both decisions and give the slower edge.
+     - Rows decision_time and core_decision.

@@ -7,7 +7,8 @@ import sys
 ROWS = [
     ("conversion_typical", "code error, whole conversions", "tt, each mode", "schematic, extracted core"),
     ("dc_codes", "code error, nine DC inputs across the range", "fast mode", "schematic, extracted core"),
-    ("decision_time", "decision time, 0.9 mV after a full-scale opposite decision", "fast mode", "extracted core"),
+    ("decision_time", "decision time, 0.9 mV after a full-scale opposite decision, strobe to outp",
+     "fast mode, slower of outp rising and falling", "extracted core"),
     ("offset_sigma", "comparator offset, sigma of 30 mismatch samples", "tt, each mode", "extracted core"),
     ("offset_sigma_ss_cold", "comparator offset, sigma of 30 mismatch samples", "ss_cold, each mode",
      "extracted core"),

@@ -24,7 +24,7 @@ The figures below come from the clean-clone `.ci/run` of 2026-12-25 (`make test`
 |---|---|---|---|---|
 | conversion_typical: codes of whole conversions | at most 2 LSB | 0 LSB | tt, both modes | schematic, extracted core |
 | dc_codes: nine DC inputs across the range | at most 2 LSB | 0 LSB | every corner | schematic, extracted core |
-| decision_time: 0.9 mV after a full-scale opposite decision | at most 8 ns | 1.53 ns | ss_hot | extracted core |
+| decision_time: 0.9 mV after a full-scale opposite decision, strobe to outp, the slower of its rising and falling edges | at most 8 ns | 2.19 ns | ss_hot | extracted core |
 | offset_sigma: 30 mismatch samples | at most 4 mV | 1.75 mV | tt, both modes | extracted core |
 | offset_sigma_ss_cold (project row) | at most 4 mV | 1.92 mV | ss_cold, both modes | extracted core |
 | offset_sigma_hot_fast (project row) | at most 4 mV | 2.09 mV | ff, 105 C, 1.08 V, both modes | extracted core |
@@ -52,19 +52,21 @@ The figures below come from the clean-clone `.ci/run` of 2026-12-25 (`make test`
 | bias_loop_phase_margin_hot_fast, bias_loop_phase_margin_cold_slow (project rows) | at least 60 deg | 71.5 deg, 80.7 deg | ff, 105 C, 1.08 V; ss, -40 C, 1.32 V | schematic, extracted core as load |
 | bias_beta_loop_gain (project row) | at most 0.8 | 0.543 | ss_hot | schematic, extracted core as load |
 | bias_icmp_ringing, bias_icmp_ringing_hot_fast (project rows) | 0 | 0 | every corner, ff, 105 C, 1.08 V | schematic, extracted core as load |
-| core_decision: drawn core alone (comparator_core.toml) | at most 3 ns | 1.18 ns | ss_hot | extracted |
+| core_decision: drawn core alone, phi1 edge to outp, the slower edge (comparator_core.toml) | at most 3 ns | 1.82 ns | ss_hot | extracted |
 | layout_lub, layout_wide_space: project rule script (comparator_core.toml) | 0 | 0 | | drawn core |
 
 The comparator's input pair is 24u/0.5u near weak inversion, drawn as shared-drain doublets, and its cross-coupled load is 6u/0.16u. At ff, 105 C and 1.08 V the kit's 2 nm length spread on the 0.13 um loads of the earlier core, referred to the input through a pair of gm/Id 8.3 V^-1, spread the offset to 4.64 mV (schematic, 30 samples). The wider pair divides every load term by 1.5 and the longer cross-coupled load halves its own length term, so 90 extracted samples at that crossing now give 2.52 mV (`doc/failures.md`). The cost is tau+ of 110 ps and tau- of 208 ps at ss_hot, over the plan's budgets of 100 and 200 ps, while the critical time stays at 1.45 ns. The model now steps sp and sn apart before the latch, because a hit that lifts a node above the supply recovers only at the input device's current, and it regenerates with the gm and capacitance of the latch state. At ss_hot, 0.01 pC and 20.6 mV lies near the core's upset threshold, and the model's window there is 0.06 ns against the core's 0.15 ns.
 
 The same run printed these comparator figures (comparator_speed, fast mode, extracted core):
 
-| Corner | tau+ | tau- | Decision | Storage-node common mode | Core current | Reference icmp |
-|---|---|---|---|---|---|---|
-| tt | 87 ps | 140 ps | 1.06 ns | 0.702 V | 170.8 uA | 19.5 uA |
-| ss_hot | 110 ps | 208 ps | 1.53 ns | 0.569 V | 153.2 uA | 18.0 uA |
-| ss_cold | 94 ps | 145 ps | 1.45 ns | 0.494 V | 146.2 uA | 17.9 uA |
-| ff_cold | 71 ps | 112 ps | 0.82 ns | 0.842 V | 192.2 uA | 21.2 uA |
+| Corner | tau+ | tau- | outp rising (+0.9 mV) | outp falling (-0.9 mV) | Storage-node common mode | Core current | Reference icmp |
+|---|---|---|---|---|---|---|---|
+| tt | 87 ps | 140 ps | 1.06 ns | 1.44 ns | 0.702 V | 170.8 uA | 19.5 uA |
+| ss_hot | 110 ps | 208 ps | 1.53 ns | 2.19 ns | 0.569 V | 153.2 uA | 18.0 uA |
+| ss_cold | 94 ps | 145 ps | 1.45 ns | 2.13 ns | 0.494 V | 146.2 uA | 17.9 uA |
+| ff_cold | 71 ps | 112 ps | 0.82 ns | 1.05 ns | 0.842 V | 192.2 uA | 21.2 uA |
+
+The decision times run from the strobe to outp, the output that the logic reads, and decision_time is the slower of the two edges. After a negative decision the write stack pulls qp low at once, while qn rises only through the 1 um hold PMOS into its hold capacitor, so outp falls 0.2 to 0.7 ns later than it rises after a positive one. It still crosses half the supply before phi2 ends at every corner, 1.66 to 3.77 ns after the strobe.
 
 The supply figure leaves out the logic, which runs as RTL and draws nothing in the simulation. The stock flow's power report gives the logic 31.2 uA at 16 MHz and tt (`flow` bench, same run), so the converter draws 239.4 uA in all at tt in fast mode. The SNDR stretch row is missed by 0.5 dB. The comparator's noise estimate is 0.47 mV referred to the input, because the attenuation capacitor that keeps the top plates inside the rails scales the signal at the comparator by 0.587. The recorded upset sweep (`doc/upset_sweep.md`) was made on the core before the input pair was widened and has not been rerun on the present core. Its widest window was 1.37 ns. The tail reference icmp carries 1 pF inside the core, and no hit on it upset the decision in either polarity.
 

@@ -15,7 +15,7 @@ ss_cold_low is the same point as the sign-off corner ss_cold, and its figures ma
 
 Runs: `signoff sim tests/cases/crossings.toml comparator_speed bias_startup --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs --at fast=0,1` and `signoff sim tests/cases/crossings.toml top_plates sampling --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs`. Both modes gave the same comparator figures, and bias_startup gives the worse of the two modes below.
 
-| Crossing | tau+ | tau- | Decision | Node common mode | Core current | icmp at -40, 27, 105 C | Bias settling | Power-down current |
+| Crossing | tau+ | tau- | Decision, first output | Node common mode | Core current | icmp at -40, 27, 105 C | Bias settling | Power-down current |
 |---|---|---|---|---|---|---|---|---|
 | ss_cold_low | 62 ps | 123 ps | 1.38 ns | 0.481 V | 143.7 uA | 17.9, 17.7, 18.0 uA | 0.559 us | 0.015 uA |
 | ff_hot_low | 67 ps | 119 ps | 0.96 ns | 0.680 V | 181.9 uA | 19.6, 19.9, 20.9 uA | 0.545 us | 1.40 uA |
@@ -47,15 +47,17 @@ The offset sigma of the comparator was recorded once at every sign-off corner an
 | ss_bcs | ss | 1.08 V | -40 C | bcs | 1.91 mV | |
 | ff_wcs | ff | 1.32 V | -40 C | wcs | 1.64 mV | |
 
-The comparator's speed on the present core at the same crossings (`signoff sim tests/cases/crossings.toml comparator_speed --corner ff_hot_low,ff_hot_high,tt_hot,ss_bcs,ff_wcs --at fast=1`, 2026-12-25, extracted core) replaces the comparator columns of the blocks table above, which were run on the core before the resize.
+The comparator's speed on the present core at the same crossings (`signoff sim tests/cases/crossings.toml comparator_speed --corner ff_hot_low,ff_hot_high,tt_hot,ss_bcs,ff_wcs --at fast=1`, 2026-12-25, extracted core) replaces the comparator columns of the blocks table above, which were run on the core before the resize. The blocks table's Decision column is the slower of outp rising on the +0.9 mV decision and outn rising on the -0.9 mV one, the first output that switches in each, as the bench then read it. The bench now reads outp, the output that the logic reads, on both decisions, and the two outp columns below come from a second run of that bench at the same crossings, one crossing at a time, on the same day. Its outp rising times and node common modes matched those of the first run.
 
-| Crossing | tau+ | tau- | Decision | Node common mode | Core current | icmp |
-|---|---|---|---|---|---|---|
-| ff_hot_low | 85 ps | 155 ps | 1.00 ns | 0.688 V | 186.4 uA | 20.9 uA |
-| ff_hot_high | 81 ps | 115 ps | 0.82 ns | 0.922 V | 207.4 uA | 22.8 uA |
-| tt_hot | 93 ps | 146 ps | 1.06 ns | 0.749 V | 178.2 uA | 20.1 uA |
-| ss_bcs | 81 ps | 132 ps | 1.33 ns | 0.480 V | 182.1 uA | 22.6 uA |
-| ff_wcs | 83 ps | 125 ps | 0.92 ns | 0.856 V | 155.3 uA | 16.7 uA |
+| Crossing | tau+ | tau- | outp rising (+0.9 mV) | outp falling (-0.9 mV) | Node common mode | Core current | icmp |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 85 ps | 155 ps | 1.00 ns | 1.34 ns | 0.688 V | 186.4 uA | 20.9 uA |
+| ff_hot_high | 81 ps | 115 ps | 0.82 ns | 1.07 ns | 0.922 V | 207.4 uA | 22.8 uA |
+| tt_hot | 93 ps | 146 ps | 1.06 ns | 1.45 ns | 0.749 V | 178.2 uA | 20.1 uA |
+| ss_bcs | 81 ps | 132 ps | 1.33 ns | 1.92 ns | 0.480 V | 182.1 uA | 22.6 uA |
+| ff_wcs | 83 ps | 125 ps | 0.92 ns | 1.19 ns | 0.856 V | 155.3 uA | 16.7 uA |
+
+After a negative decision qn rises only through the 1 um hold PMOS, so outp falls 0.24 to 0.59 ns later than it rises on a positive decision. The slowest fall, 1.92 ns at ss_bcs, is far inside the 8 ns of the decision_time row.
 
 The figures before the resize are from the extracted core of the previous sign-off runs and from the runs that found the miss at ff_hot_low. The spread still grows with temperature and the fast process, but by less than before, because the loads' length mismatch now reaches the input through a pair of 1.5 times the gm. A 30-sample sigma has a standard error of about 13%. 90 extracted samples at ff_hot_low give 2.52 mV, so the 30 samples of the row there read low by about a sixth.
 

@@ -84,7 +84,7 @@ The table below holds every row of the specification and of the project at the c
 |---|---|---|---|---|---|---|---|
 | code error, whole conversions | tt, each mode | 0 | 0 | 0 | LSB | at most 2 | schematic, extracted core |
 | code error, nine DC inputs across the range | fast mode | 0 | 0 | 0 | LSB | at most 2 | schematic, extracted core |
-| decision time, 0.9 mV after a full-scale opposite decision | fast mode | 0.815 | 1.06 | 1.53 | ns | at most 8 | extracted core |
+| decision time, 0.9 mV after a full-scale opposite decision, strobe to outp | fast mode, slower of outp rising and falling | 1.05 | 1.44 | 2.19 | ns | at most 8 | extracted core |
 | comparator offset, sigma of 30 mismatch samples | tt, each mode | 1.75 | 1.75 | 1.75 | mV | at most 4 | extracted core |
 | comparator offset, sigma of 30 mismatch samples | ss_cold, each mode | 1.92 |  | 1.92 | mV | at most 4 | extracted core |
 | comparator offset, sigma of 30 mismatch samples | ff, 105 C, 1.08 V, each mode | 2.08 |  | 2.08 | mV | at most 4 | extracted core |
@@ -237,7 +237,9 @@ The `bias_loop` bench breaks the cold-branch loop at the gate of XMv2 and the be
 
 ![decision time against input](decision_time.png)
 
-The decision time runs from the strobe to the SR output, for a small input after a full-scale decision of the opposite sign. It was simulated on the extracted core, with the bias and phase generator as schematics, by the `decision_curve` bench of `tests/cases/datasheet.toml` (one `signoff sim` run a corner, 2026-12-24), on the core before its input pair was widened. On the present core the 0.9 mV decision takes 1.06 ns at tt and 1.53 ns at ss_hot (comparator_speed, clean-clone `.ci/run` of 2026-12-25). Below 1 mV it grows by 60 ps at tt and by up to 130 ps at ss_cold for each factor of e by which the input falls. At 0.1 mV it stays below 1.8 ns at every corner, far inside the 31 ns that the logic allows.
+The decision time runs from the strobe to outp, the output that the logic reads, for a small input after a full-scale decision of the opposite sign. outp rises at once after a positive decision. After a negative decision the write stack pulls qp low at once, while qn rises only through the 1 um hold PMOS into its hold capacitor, so outp falls later. On the present core the 0.9 mV decision takes 1.06 ns (outp rising) and 1.44 ns (outp falling) at tt, and 1.53 ns and 2.19 ns at ss_hot (comparator_speed, extracted core, clean-clone `.ci/run` of 2026-12-25), and the decision_time row gives the slower edge. outp crosses half the supply before phi2 ends at every corner.
+
+The curve and the table below hold positive decisions alone (outp rising). They were simulated on the extracted core, with the bias and phase generator as schematics, by the `decision_curve` bench of `tests/cases/datasheet.toml` (one `signoff sim` run a corner, 2026-12-24), on the core before its input pair was widened. Below 1 mV the decision time grows by 60 ps at tt and by up to 130 ps at ss_cold for each factor of e by which the input falls. At 0.1 mV outp rises within 1.8 ns at every corner. Negative decisions were not run for this curve. On the present core a negative 0.9 mV decision takes 0.2 to 0.7 ns longer than a positive one at the four corners (comparator_speed). Both are far inside the 31 ns that the logic allows.
 
 | Input | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
