@@ -291,7 +291,7 @@ Later findings
      - Fix
      - Covered by
    * - J1
-     - Negative decisions were timed on outn. outp, which the logic reads, falls 0.2 to 0.7 ns later.
+     - Negative decisions were timed on outn. outp, which the logic reads, falls 0.2 to 0.7 ns later than it rises on positive decisions.
      - minor
      - Both decision benches time outp on both decisions and give the slower edge.
      - Rows decision_time and core_decision.
